@@ -1,0 +1,43 @@
+COSIM_DIR := build/cosim
+COSIM_SOURCES := rtl/trim_search_cosim.sv rtl/trim_search.sv
+CONFIG := signoff/butcolumn.toml
+CORNER ?= typical
+PYTHON ?= python3
+
+.PHONY: all cosim stimulus check test column trim clean
+
+all: cosim stimulus
+
+cosim: $(COSIM_DIR)/trim_search.so
+
+# vlnggen names its output after the first source ending in .v, so from .sv sources it writes
+# a bare ".so" in the current directory. It runs in its own folder, and the result is renamed.
+# Compiler flags from the environment are cleared to keep -march=native out of the build.
+$(COSIM_DIR)/trim_search.so: $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)/work
+	mkdir -p $(COSIM_DIR)/work
+	cd $(COSIM_DIR)/work && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS \
+		ngspice vlnggen $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
+	mv $(COSIM_DIR)/work/.so $@
+
+stimulus: benches/column_stimulus.inc
+
+benches/column_stimulus.inc: benches/gen_column_stimulus.py benches/column_timing.py
+	$(PYTHON) benches/gen_column_stimulus.py $@
+
+# own tests of the measurement scripts
+check: all
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole
+test: check
+	signoff run $(CONFIG)
+
+column: all
+	signoff sim $(CONFIG) column --corner $(CORNER)
+
+trim: all
+	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+clean:
+	rm -rf build

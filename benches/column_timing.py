@@ -1,0 +1,52 @@
+"""Timeline of the column bench, shared by its clock generator and its measurement."""
+
+US = 1e-6
+
+# power-up and trim
+RAMP = 10 * US
+RESET_RELEASE = 15 * US
+TRIM_START = 20 * US
+TRIM_CLOCK_FIRST = 25 * US
+TRIM_CLOCK_PERIOD = 25 * US
+TRIM_CLOCK_COUNT = 7
+TRIM_END = TRIM_CLOCK_FIRST + (TRIM_CLOCK_COUNT - 1) * TRIM_CLOCK_PERIOD
+CODE_CAPTURE = 190 * US
+
+# reads
+READ_START = 200 * US
+ROW = 10 * US
+SEL_RISE, SEL_FALL = 0.0, 7.5 * US
+SHS_RISE, SHS_FALL = 0.0, 3.0 * US
+RST_RISE, RST_FALL = 3.2 * US, 4.2 * US
+SHR_RISE, SHR_FALL = 4.2 * US, 7.2 * US
+EXPOSE_START, EXPOSE_END = 4.5 * US, 9.5 * US
+PD_CAP = 20e-15
+FRAMES = 3
+EXPOSURES_MV = [0, 200, 100, 300, 350, 400, 450, 500, 550, 600, 700]
+DARK_MV = 0
+MID_MV = 200
+
+# power cycle with the stored code selected
+POWER_DOWN = READ_START + (1 + FRAMES * len(EXPOSURES_MV)) * ROW
+POWER_OFF = 5 * US
+POWER_UP = POWER_DOWN + RAMP + POWER_OFF
+STORED_READ = POWER_UP + RAMP + 10 * US
+STOP = STORED_READ + ROW
+
+EDGE = 5e-9
+
+
+def read_rows():
+    """(start, exposure read, exposure made) of each row; each row reads what the one before exposed."""
+    sequence = [mv for mv in EXPOSURES_MV for _ in range(FRAMES)]
+    rows = []
+    for index in range(len(sequence) + 1):
+        read = sequence[index - 1] if index else None
+        made = sequence[index] if index < len(sequence) else DARK_MV
+        rows.append((READ_START + index * ROW, read, made))
+    return rows
+
+
+def photocurrent(millivolts):
+    """Photocurrent that drops the photodiode by millivolts over the exposure window."""
+    return millivolts * 1e-3 * PD_CAP / (EXPOSE_END - EXPOSE_START)
