@@ -56,25 +56,26 @@ save time v(test_sense) v(vdd_core) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xcolumn.trim_mode) v(xcolumn.decision)
 tran 20n 201u
 
-* code just before each rising edge of trim_clk, and test_sense at each strobe
+* code just before each rising edge of trim_clk, test_sense just before each strobe
 let period = 25e-6
 let step = 1
 repeat 7
   let sample = (step + 1) * period - 0.5e-6
-  let strobe_time = (step + 0.5) * period + 2e-6
+  let before_strobe = (step + 0.5) * period - 0.2e-6
+  let after_strobe = (step + 0.5) * period + 2e-6
   meas tran core find v(vdd_core) at=$&sample
   meas tran bit4 find v(code4) at=$&sample
   meas tran bit3 find v(code3) at=$&sample
   meas tran bit2 find v(code2) at=$&sample
   meas tran bit1 find v(code1) at=$&sample
   meas tran bit0 find v(code0) at=$&sample
-  meas tran sense find v(test_sense) at=$&strobe_time
-  meas tran decided find v(xcolumn.decision) at=$&strobe_time
+  meas tran sense find v(test_sense) at=$&before_strobe
+  meas tran decided find v(xcolumn.decision) at=$&after_strobe
   let half = core / 2
   let code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
   let sense_mv = sense * 1000
   let high = decided gt half
-  echo period $&step: code $&code, test_sense $&sense_mv mV at the strobe, decision $&high
+  echo period $&step: code $&code, test_sense $&sense_mv mV before the strobe, decision $&high
   let step = step + 1
 end
 

@@ -30,16 +30,16 @@ xshift_range1 bias_range1 range1_hv vdd vdd_core vss level_shift
 xshift_range0 bias_range0 range0_hv vdd vdd_core vss level_shift
 
 * logic inputs
-xin_reset reset_n reset_n_buf vdd_core vss sg13g2_buf_1
-xin_start trim_start trim_start_buf vdd_core vss sg13g2_buf_1
-xin_clock trim_clk trim_clk_buf vdd_core vss sg13g2_buf_1
-xin_decision decision decision_buf vdd_core vss sg13g2_buf_1
-xin_select code_select code_select_buf vdd_core vss sg13g2_buf_1
-xin_code4 code_in4 code_in4_buf vdd_core vss sg13g2_buf_1
-xin_code3 code_in3 code_in3_buf vdd_core vss sg13g2_buf_1
-xin_code2 code_in2 code_in2_buf vdd_core vss sg13g2_buf_1
-xin_code1 code_in1 code_in1_buf vdd_core vss sg13g2_buf_1
-xin_code0 code_in0 code_in0_buf vdd_core vss sg13g2_buf_1
+xin_reset reset_n_buf reset_n vdd_core vss sg13g2_buf_1
+xin_start trim_start_buf trim_start vdd_core vss sg13g2_buf_1
+xin_clock trim_clk_buf trim_clk vdd_core vss sg13g2_buf_1
+xin_decision decision_buf decision vdd_core vss sg13g2_buf_1
+xin_select code_select_buf code_select vdd_core vss sg13g2_buf_1
+xin_code4 code_in4_buf code_in4 vdd_core vss sg13g2_buf_1
+xin_code3 code_in3_buf code_in3 vdd_core vss sg13g2_buf_1
+xin_code2 code_in2_buf code_in2 vdd_core vss sg13g2_buf_1
+xin_code1 code_in1_buf code_in1 vdd_core vss sg13g2_buf_1
+xin_code0 code_in0_buf code_in0 vdd_core vss sg13g2_buf_1
 
 * trim search, co-simulated; the deck supplies the models logic_in, logic_out and trim_logic
 ain [reset_n_buf trim_start_buf trim_clk_buf decision_buf code_select_buf
