@@ -13,13 +13,13 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 TAU = 80e-9
 GAIN = 0.8
-KNEE = 0.45
+KNEE = 0.8
 RESET_PD = 2.0
 OFFSET = 1.0
 
 
 def held_line(pd):
-    """Line level for a photodiode level: gain 0.8 down to a knee 0.45 V below reset, half that gain beyond."""
+    """Line level for a photodiode level: gain 0.8 down to a knee 0.8 V below reset, half that gain beyond."""
     drop = RESET_PD - pd
     if drop <= KNEE:
         return 1.2 - GAIN * drop
@@ -96,9 +96,10 @@ def test_readout_of_known_exponential(figures):
 
 
 def test_gain_and_swing_of_known_knee(figures):
-    # incremental gain 0.8 below a 450 mV drop, 0.4 above: the 90% point interpolates to 435 mV
+    # incremental gain 0.8 below an 800 mV drop and 0.4 above; the segments around the knee
+    # (midpoints 675 and 800 mV, slopes 0.8 and 0.6) put the 90% point at 725 mV
     assert figures["gain"] == pytest.approx(GAIN, rel=0.01)
-    assert figures["swing_v"] == pytest.approx(GAIN * 0.435, rel=0.01)
+    assert figures["swing_v"] == pytest.approx(GAIN * 0.725, rel=0.01)
 
 
 def test_bias_power_and_code(figures):
@@ -114,7 +115,7 @@ def test_no_lag_in_ideal_pixel(figures):
     assert figures["lag_pct"] == pytest.approx(0.0, abs=0.5)
 
 
-@pytest.mark.parametrize("slow_row", [1, 33])
+@pytest.mark.parametrize("slow_row", [1, len(t.read_rows()) - 1])
 def test_worst_readout_taken_in_either_order(slow_row):
     slow = post.measure(synthetic(tau_of_row=lambda index: 2 * TAU if index == slow_row else TAU))
     row_start, exposure, _ = t.read_rows()[slow_row]

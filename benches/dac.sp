@@ -1,0 +1,89 @@
+dac bench: sink current over the 32 codes at range 01, and the drift of the 27 C code
+
+vdd vdd 0 {vdd}
+vcore vdd_core 0 {vdd_core}
+
+* code pattern from one swept level, bits at vdd level through 5 kohm
+vcode code 0 0
+bcode4 drive4 0 v = {vdd}*(floor(v(code)/16 + 1e-3) - 2*floor(v(code)/32 + 1e-3))
+bcode3 drive3 0 v = {vdd}*(floor(v(code)/8 + 1e-3) - 2*floor(v(code)/16 + 1e-3))
+bcode2 drive2 0 v = {vdd}*(floor(v(code)/4 + 1e-3) - 2*floor(v(code)/8 + 1e-3))
+bcode1 drive1 0 v = {vdd}*(floor(v(code)/2 + 1e-3) - 2*floor(v(code)/4 + 1e-3))
+bcode0 drive0 0 v = {vdd}*(floor(v(code) + 1e-3) - 2*floor(v(code)/2 + 1e-3))
+rcode4 drive4 code4 5k
+rcode3 drive3 code3 5k
+rcode2 drive2 code2 5k
+rcode1 drive1 code1 5k
+rcode0 drive0 code0 5k
+rrange1 range1 0 5k
+rrange0 range0 vdd 5k
+
+xbias vdd 0 code4 code3 code2 code1 code0 range1 range0 vbias ihalf ibuf bias
+
+* the operating point starts from the running state, not the zero-current one
+.nodeset v(xbias.gate_n)=0.55 v(xbias.gate_p)={vdd-0.9} v(xbias.start)={vdd}
+
+* sink idle, its drain held at a read level through a meter
+rsel sel 0 5k
+rtrim trim_mode 0 5k
+xsink col vbias sel trim_mode test_sense ihalf vdd 0 sink
+rread col read 1k
+vread read 0 0.6
+rtester test_sense 0 250k
+
+* the sampler's reference diode takes ibuf
+xsampler_diode ibuf ibuf vdd vdd sg13_hv_pmos w=4u l=2u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+
+.control
+save i(vread)
+
+* every code at the corner's temperature
+dc vcode 0 31 1
+let isink = -i(vread)
+let steps = isink[1,31] - isink[0,30]
+let mean_step = (isink[31] - isink[0])/31
+let min_step_pct = -100
+if isink[11] > 0.5u & mean_step > 0
+  let min_step_pct = 100*vecmin(steps)/mean_step
+end
+let untrimmed_ua = 1e6*isink[11]
+let error = abs(isink - 2u)
+let nearest_code = 0
+let index = 1
+while index < 32
+  if error[index] < error[nearest_code]
+    let nearest_code = index
+  end
+  let index = index + 1
+end
+echo "min_step_pct = $&min_step_pct"
+echo "untrimmed_ua = $&untrimmed_ua"
+echo "nearest_code = $&nearest_code"
+
+* the code nearest 2 uA at 27 C, held at both ends of the range
+option temp=27
+dc vcode 0 31 1
+let isink = -i(vread)
+let error = abs(isink - 2u)
+let code27 = 0
+let index = 1
+while index < 32
+  if error[index] < error[code27]
+    let code27 = index
+  end
+  let index = index + 1
+end
+let i27 = isink[code27]
+set code27 = "$&code27"
+set i27 = "$&i27"
+alter vcode dc = $code27
+option temp=-20
+op
+let drift_cold_pct = 100*(-i(vread)/$i27 - 1)
+echo "drift_cold_pct = $&drift_cold_pct"
+option temp=70
+op
+let drift_hot_pct = 100*(-i(vread)/$i27 - 1)
+echo "drift_hot_pct = $&drift_hot_pct"
+.endc
+.end

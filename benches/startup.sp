@@ -1,0 +1,66 @@
+startup bench: bias start-up from a 10 us supply ramp, sink current at code 11 and range 01
+
+* supplies ramp from zero
+vdd vdd 0 pwl(0 0 10u {vdd})
+vcore vdd_core 0 pwl(0 0 10u {vdd_core})
+
+* code 11 (01011) and range 01 at vdd level, 5 kohm drivers
+rcode4 code4 0 5k
+rcode3 code3 vdd 5k
+rcode2 code2 0 5k
+rcode1 code1 vdd 5k
+rcode0 code0 vdd 5k
+rrange1 range1 0 5k
+rrange0 range0 vdd 5k
+
+xbias vdd 0 code4 code3 code2 code1 code0 range1 range0 vbias ihalf ibuf bias
+
+* sink idle, its drain held at a read level through a meter
+rsel sel 0 5k
+rtrim trim_mode 0 5k
+xsink col vbias sel trim_mode test_sense ihalf vdd 0 sink
+rread col read 1k
+vread read 0 0.6
+rtester test_sense 0 250k
+ctester test_sense 0 5p
+
+* the sampler's reference diode takes ibuf
+xsampler_diode ibuf ibuf vdd vdd sg13_hv_pmos w=4u l=2u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+
+.control
+save time i(vread)
+tran 20n 35u 0 20n
+let ramp_end = 10u
+let isink = -i(vread)
+let last = length(isink) - 1
+let final = isink[last]
+
+* settled means alive and flat over the last 3 us
+let index = last
+while time[index] > time[last] - 3u
+  let index = index - 1
+end
+let drift = abs(isink[index] - final)
+let left = time[last] - ramp_end
+let startup = left
+if final > 0.5u & final < 5u
+  if drift < 0.005*final
+    let index = last
+    let found = 0
+    while index > 0
+      if abs(isink[index] - final) > 0.02*final
+        let found = index
+        break
+      end
+      let index = index - 1
+    end
+    let startup = time[found + 1] - ramp_end
+    if startup < 0
+      let startup = 0
+    end
+  end
+end
+let startup_us = startup*1e6
+echo "startup_us = $&startup_us"
+.endc
+.end
