@@ -149,7 +149,8 @@ def transfer(rows, reads):
 
 
 def gain_and_swing(points):
-    """Gain at the mid-range exposure, and the output where the incremental gain falls 10% below it."""
+    """Gain at the mid-range exposure, the output where the incremental gain falls 10% below it, and
+    whether it fell at all (if not, the brightest output stands as a lower bound)."""
     mid = [(drop, signal) for drop, signal, exposure in points if exposure == t.MID_MV]
     drop_mid, signal_mid = mid[0]
     if drop_mid <= 0:
@@ -172,8 +173,8 @@ def gain_and_swing(points):
             else:
                 left, right = slopes[index - 1], slope
                 edge = middles[index - 1] + (left - floor) / (left - right) * (middles[index] - middles[index - 1])
-            return gain, float(np.interp(edge, drops, signals))
-    return gain, signals[-1]
+            return gain, float(np.interp(edge, drops, signals)), True
+    return gain, signals[-1], False
 
 
 def lag(rows, reads, dark):
@@ -204,7 +205,7 @@ def measure(waves):
     reads = [read(waves, start) for start, exposure, _ in rows if exposure is not None]
     read_rows = [row for row in rows if row[1] is not None]
     points, dark = transfer(read_rows, reads)
-    gain, swing = gain_and_swing(points)
+    gain, swing, reached = gain_and_swing(points)
 
     dark_start = [start for start, exposure, _ in read_rows if exposure == t.DARK_MV][-1]
     mid_start = [start for start, exposure, _ in read_rows if exposure == t.MID_MV][-1]
@@ -217,6 +218,7 @@ def measure(waves):
     return {
         "readout_us": max(result["readout"] for result in reads) / t.US,
         "swing_v": swing,
+        "swing_knee_reached": int(reached),
         "gain": gain,
         "bias_ua": mean_over(waves, "sink", dark_start + 2.5 * t.US, dark_start + 2.95 * t.US) / t.US,
         "idle_na": idle * 1e9,

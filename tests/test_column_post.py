@@ -100,6 +100,7 @@ def test_gain_and_swing_of_known_knee(figures):
     # (midpoints 675 and 800 mV, slopes 0.8 and 0.6) put the 90% point at 725 mV
     assert figures["gain"] == pytest.approx(GAIN, rel=0.01)
     assert figures["swing_v"] == pytest.approx(GAIN * 0.725, rel=0.01)
+    assert figures["swing_knee_reached"] == 1
 
 
 def test_bias_power_and_code(figures):
@@ -147,9 +148,10 @@ def test_last_outside_both_orders():
 
 def test_gain_and_swing_never_compressed():
     points = [(0.0, 0.0, 0), (0.2, 0.16, 200), (0.4, 0.32, 400)]
-    gain, swing = post.gain_and_swing(points)
+    gain, swing, reached = post.gain_and_swing(points)
     assert gain == pytest.approx(0.8)
     assert swing == pytest.approx(0.32)
+    assert not reached
 
 
 def test_dat_round_trip(tmp_path):
