@@ -23,12 +23,12 @@ xbias vdd 0 code4 code3 code2 code1 code0 range1 range0 vbias ihalf ibuf bias
 * the operating point starts from the running state, not the zero-current one
 .nodeset v(xbias.gate_n)=0.55 v(xbias.gate_p)={vdd-0.9} v(xbias.start)={vdd}
 
-* sink idle, its drain held at a read level through a meter
+* sink idle, its drain held through a meter at 1.1 V, inside the 0.9 to 1.35 V that the trim cascode holds
 rsel sel 0 5k
 rtrim trim_mode 0 5k
 xsink col vbias sel trim_mode test_sense ihalf vdd 0 sink
 rread col read 1k
-vread read 0 0.6
+vread read 0 1.1
 rtester test_sense 0 250k
 
 * the sampler's reference diode takes ibuf

@@ -31,7 +31,9 @@ Findings
        rppd runs 23% low at slow_cold, so code 31 gives 1.906 uA.
      - High
      - Idac = Iu (32 + code), 2 uA at code 11, correcting -32% to +34%. The search measures the sink's own
-       current through a cascode and a PMOS mirror, less half a step, so it rounds to the nearest code.
+       current through a cascode and a PMOS mirror, less half a step, so it rounds to the nearest code. The
+       cascode holds the sink drain at 0.9 to 1.35 V, near the dark read level, because the sink's output
+       conductance otherwise moves the read current by up to 4% from the trimmed value.
      - DAC bench prints untrimmed_ua and nearest_code at every corner; rows bias_trimmed and
        bias_trimmed_mismatch on the column bench (exist).
    * - R3
@@ -68,9 +70,12 @@ Findings
      - Medium
      - The sink gate is at vdd only for its pulse. hv NMOS devices that hold the full supply are drawn at
        l of 0.6 um or more. The vdd-level clocks of the specification put vdd on the select and sampling
-       gates, and the datasheet states that exposure.
-     - Column bench prints stress_vgs_v and stress_over_us_per_row at every corner (exists); the startup
-       bench does not print it yet.
+       gates, and the datasheet states that exposure. Still open: the level shifters' PMOS, the comparator's
+       strobe inverter and shift-down PMOS, and the sink's gate switch and trim-path pull-off devices hold
+       vdd across their oxide whenever they are idle, which is 3.6 V at fast_hot.
+     - Column bench prints stress_vgs_v and stress_over_us_per_row for the clock-driven devices (select,
+       sampling switches, sink gate) at every corner (exists). The static exposures above are not printed
+       yet, and the startup bench does not print the figure.
    * - R8
      - Every row's runs take about 87 CPU minutes, 45 minutes on two cores.
      - Medium

@@ -44,3 +44,58 @@ Expression errors from a parameter named ln
 
 A scratch deck with ``.param ln=...`` stopped with formula errors inside the kit's MOS subcircuits, because
 the name hides ngspice's ``ln()`` function. No deck of the project uses that name.
+
+DAC unit current 20% off the reference
+--------------------------------------
+
+Narrow 0.5 um DAC units carried more current per W/L than a wide reference diode, so the unit current came
+out about 20% away from its design value. The reference diode and its mirror are now built from 22 fingers
+of the 0.5 um unit.
+
+Buffer reference current 15% high
+---------------------------------
+
+At l of 2.5 um the ibuf copy, whose drain sits near 2.5 V against the diode's 0.55 V, gained 15% from
+drain-induced barrier lowering. The NMOS pair and the copy are now 5 um long, which leaves +4%.
+
+Startup bench passing on an empty bias
+--------------------------------------
+
+With no bias circuit, vbias floated and the sink drew 25 uA, which settled quickly and passed the row. The
+bench now requires the final sink current to lie between 0.5 and 5 uA and otherwise prints the time left in
+the run.
+
+Trim level far from the read level
+----------------------------------
+
+With the trim cascode holding the sink drain at 0.4 to 0.62 V, the sink's output conductance made the current
+during a read up to 4.3% higher than the trimmed value at fast_hot, because the dark line sits at 0.9 to
+1.8 V. The cascode bias now comes from two stacked diodes carrying Iu/2, which hold the drain at 0.9 to
+1.35 V, and the worst difference between trim and read is about 2%.
+
+Buffer noise too high
+---------------------
+
+The followers' current sources made about as much noise as the followers themselves (133 uV at the held
+outputs). The source unit is now 1.5 um by 6 um and the followers 16 um by 2 um, giving 121 uV.
+
+Noise bench at the wrong operating point
+----------------------------------------
+
+Holding the photodiode through 1 Tohm or 1 Gohm left the operating point unconverged, with the photodiode at
+0.86 V instead of 2.39 V, so the noise was taken at the wrong point with no error. The photodiode is now held
+through a noiseless 1 Mohm resistor and the bench prints the dark level it used.
+
+Photocurrent during the reset sample
+------------------------------------
+
+The first column bench exposed the photodiode from 4.5 us to 9.5 us of each row, while shr tracked the reset
+level until 7.2 us, so the reset sample already held half of the next exposure. Gain read 1.06 and lag 54%.
+The exposure now runs from 7.4 us to 9.9 us, after the reset level is held.
+
+Column bench limited to 20 ns steps
+-----------------------------------
+
+ngspice limits the step to the print step when no maximum is given, so the column bench took 20 ns steps
+through the quiet parts of the trim and each row, and a run took 12 minutes. With a 50 ns maximum step and
+a staircase of nine exposures a run takes about 5.5 minutes.
