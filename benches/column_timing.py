@@ -20,9 +20,11 @@ SHS_RISE, SHS_FALL = 0.0, 3.0 * US
 RST_RISE, RST_FALL = 3.2 * US, 4.2 * US
 SHR_RISE, SHR_FALL = 4.2 * US, 7.2 * US
 EXPOSE_START, EXPOSE_END = 7.4 * US, 9.9 * US
-PD_CAP = 20e-15
+# The photodiode's 20 fF and about 7 fF of follower gate and reset-device junction: the drop per
+# charge seen on pd in the column bench at typical and slow_cold.
+PD_NODE_CAP = 27e-15
 FRAMES = 3
-EXPOSURES_MV = [0, 200, 100, 400, 600, 750, 850, 950, 1050]
+EXPOSURES_MV = [0, 200, 100, 400, 600, 750, 850, 950, 1050, 1150]
 DARK_MV = 0
 MID_MV = 200
 
@@ -49,4 +51,4 @@ def read_rows():
 
 def photocurrent(millivolts):
     """Photocurrent that drops the photodiode by millivolts over the exposure window."""
-    return millivolts * 1e-3 * PD_CAP / (EXPOSE_END - EXPOSE_START)
+    return millivolts * 1e-3 * PD_NODE_CAP / (EXPOSE_END - EXPOSE_START)

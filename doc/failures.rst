@@ -99,3 +99,12 @@ Column bench limited to 20 ns steps
 ngspice limits the step to the print step when no maximum is given, so the column bench took 20 ns steps
 through the quiet parts of the trim and each row, and a run took 12 minutes. With a 50 ns maximum step and
 a staircase of nine exposures a run takes about 5.5 minutes.
+
+Exposures short of their nominal drop
+-------------------------------------
+
+The column bench sized each photocurrent for the photodiode's 20 fF alone, but the pd node also carries the
+follower's gate and the reset device's junction, about 7 fF more. Every exposure dropped the photodiode by
+only 71 to 77% of its nominal value, so the mid-range point sat near 145 mV instead of 200 mV and the
+staircase stopped before the knee of the transfer. The photocurrents are now sized for 27 fF, and a 1150 mV
+step was added so that the knee is crossed at slow_cold.
