@@ -1,4 +1,4 @@
-dac bench: sink current over the 32 codes at range 01, and the drift of the 27 C code
+dac bench: sink current over the 32 codes at range 01, at code 11 on each range, and the drift of the 27 C code
 
 vdd vdd 0 {vdd}
 vcore vdd_core 0 {vdd_core}
@@ -15,8 +15,10 @@ rcode3 drive3 code3 5k
 rcode2 drive2 code2 5k
 rcode1 drive1 code1 5k
 rcode0 drive0 code0 5k
-rrange1 range1 0 5k
-rrange0 range0 vdd 5k
+vrange1 range1_drive 0 0
+vrange0 range0_drive 0 {vdd}
+rrange1 range1_drive range1 5k
+rrange0 range0_drive range0 5k
 
 xbias vdd 0 code4 code3 code2 code1 code0 range1 range0 vbias ihalf ibuf bias
 
@@ -35,7 +37,7 @@ rtester test_sense 0 250k
 xsampler_diode ibuf ibuf vdd vdd sg13_hv_pmos w=4u l=2u as=2.4p ad=2.4p ps=9.2u pd=9.2u
 
 .control
-save i(vread)
+save i(vread) v(vdd)
 
 * every code at the corner's temperature
 dc vcode 0 31 1
@@ -59,6 +61,31 @@ end
 echo "min_step_pct = $&min_step_pct"
 echo "untrimmed_ua = $&untrimmed_ua"
 echo "nearest_code = $&nearest_code"
+
+* the sink at code 11 on each range, 01 restored after
+alter vcode dc = 11
+op
+let supply = v(vdd)
+set supply = "$&supply"
+alter vrange1 dc = 0
+alter vrange0 dc = 0
+op
+let range00_ua = -1e6*i(vread)
+echo "range00_ua = $&range00_ua"
+alter vrange0 dc = $supply
+op
+let range01_ua = -1e6*i(vread)
+echo "range01_ua = $&range01_ua"
+alter vrange1 dc = $supply
+alter vrange0 dc = 0
+op
+let range10_ua = -1e6*i(vread)
+echo "range10_ua = $&range10_ua"
+alter vrange0 dc = $supply
+op
+let range11_ua = -1e6*i(vread)
+echo "range11_ua = $&range11_ua"
+alter vrange1 dc = 0
 
 * the code nearest 2 uA at 27 C, held at both ends of the range
 option temp=27

@@ -28,7 +28,7 @@ ctester test_sense 0 5p
 xsampler_diode ibuf ibuf vdd vdd sg13_hv_pmos w=4u l=2u as=2.4p ad=2.4p ps=9.2u pd=9.2u
 
 .control
-save time i(vread)
+save time i(vread) v(xsink.trimb)
 tran 20n 35u 0 20n
 let ramp_end = 10u
 let isink = -i(vread)
@@ -62,5 +62,14 @@ if final > 0.5u & final < 5u
 end
 let startup_us = startup*1e6
 echo "startup_us = $&startup_us"
+
+* static gate stress: trimb holds vdd on the trim path's pull-off gates, sources at ground
+let gate = v(xsink.trimb)
+let stress_static_vgs_v = vecmax(gate)
+let spans = time[1,last] - time[0,last - 1]
+let over = gate[1,last] gt 3.3
+let stress_static_over_us = 1e6*mean(spans*over)*last
+echo "stress_static_vgs_v = $&stress_static_vgs_v"
+echo "stress_static_over_us = $&stress_static_over_us"
 .endc
 .end
