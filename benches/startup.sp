@@ -64,10 +64,11 @@ let startup_us = startup*1e6
 echo "startup_us = $&startup_us"
 
 * static gate stress: trimb holds vdd on the trim path's pull-off gates, sources at ground
+* The 1 mV above 3.3 V keeps a gate that sits exactly at a 3.3 V supply out of the count.
 let gate = v(xsink.trimb)
 let stress_static_vgs_v = vecmax(gate)
 let spans = time[1,last] - time[0,last - 1]
-let over = gate[1,last] gt 3.3
+let over = gate[1,last] gt 3.301
 let stress_static_over_us = 1e6*mean(spans*over)*last
 echo "stress_static_vgs_v = $&stress_static_vgs_v"
 echo "stress_static_over_us = $&stress_static_over_us"

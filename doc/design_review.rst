@@ -51,7 +51,8 @@ Findings
      - Medium
      - Static bias_range[1:0] sets the vbias diode to 8, 4, 2 or 1 segments of the sink's unit, scaling the
        sink current by 1/2, 1, 2 and 4.
-     - The model bench prints the sink current at each range (not built yet).
+     - DAC bench prints range00_ua to range11_ua, the sink current at code 11 on each range, at every
+       corner (exists). The model bench's sweep of the column at each range is not built yet.
    * - R5
      - A power-law follower cannot follow the readout trend from weak to moderate inversion (24 to 74% off).
      - High
@@ -74,8 +75,9 @@ Findings
        strobe inverter and shift-down PMOS, and the sink's gate switch and trim-path pull-off devices hold
        vdd across their oxide whenever they are idle, which is 3.6 V at fast_hot.
      - Column bench prints stress_vgs_v and stress_over_us_per_row for the clock-driven devices (select,
-       sampling switches, sink gate) at every corner (exists). The static exposures above are not printed
-       yet, and the startup bench does not print the figure.
+       sampling switches, sink gate) at every corner, and the startup bench prints stress_static_vgs_v and
+       stress_static_over_us for the trim path's pull-off gates, which hold vdd whenever the trim is idle
+       (both exist). The other static exposures listed are not printed.
    * - R8
      - Every row's runs take about 87 CPU minutes, 45 minutes on two cores.
      - Medium
