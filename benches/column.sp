@@ -2,18 +2,11 @@ column bench: power-up, trim search, reads of a staircase of exposures, power cy
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/column.sp
 .include $ROOT/benches/column_stimulus.inc
+.include $ROOT/benches/column_fixture.inc
 
 .model trim_logic d_cosim simulation="$ROOT/build/cosim/trim_search.so"
-.model logic_in adc_bridge in_low={0.45*vdd_core} in_high={0.55*vdd_core} rise_delay=10p fall_delay=10p
-.model logic_out dac_bridge out_low=0 out_high={vdd_core} t_rise=2n t_fall=2n
 .model nvm_cell d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
 .model capture_in adc_bridge in_low=0.45 in_high=0.55 rise_delay=10p fall_delay=10p
-
-* supplies
-evdd vdd_source 0 supply_n 0 {vdd}
-vdd_meter vdd_source vdd 0
-ecore core_source 0 supply_n 0 {vdd_core}
-vcore_meter core_source vdd_core 0
 
 * row clocks, 1 kohm drivers
 esel sel_drive 0 sel_n 0 {vdd}
@@ -25,25 +18,9 @@ rrst rst_drive rst 1k
 eshr shr_drive 0 shr_n 0 {vdd}
 rshr shr_drive shr 1k
 
-* tester: 250 kohm and probe on test_sense, 0.5 V reference
-rtester test_sense 0 250k
-ctester test_sense 0 5p
-vreference reference 0 0.5
-rreference reference test_ref 2k
-creference test_ref 0 5p
-
-* logic inputs, 2 kohm drivers
-ereset reset_drive 0 reset_n_n 0 {vdd_core}
-rreset reset_drive reset_n 2k
-estart start_drive 0 trim_start_n 0 {vdd_core}
-rstart start_drive trim_start 2k
-eclock clock_drive 0 trim_clk_n 0 {vdd_core}
-rclock clock_drive trim_clk 2k
+* stored code selected after the power cycle
 eselect select_drive 0 code_select_n 0 {vdd_core}
 rselect select_drive code_select 2k
-erange0 range0_drive 0 supply_n 0 {vdd_core}
-rrange0 range0_drive bias_range0 2k
-rrange1 bias_range1 0 2k
 
 * stored code: the chip's fuse bank, written once the search has ended
 astore_in [code4 code3 code2 code1 code0] [found4 found3 found2 found1 found0] logic_in
@@ -59,17 +36,6 @@ rstored3 stored3 code_in3 10k
 rstored2 stored2 code_in2 10k
 rstored1 stored1 code_in1 10k
 rstored0 stored0 code_in0 10k
-
-* photodiode, 20 fF
-xphotodiode pd 0 cap_cmim w=3.65u l=3.65u
-
-* ADC loads, 1 pF each
-xload_signal out_signal 0 cap_cmim w=25.8u l=25.8u
-xload_reset out_reset 0 cap_cmim w=25.8u l=25.8u
-
-xcolumn vdd 0 vdd_core pd sel rst shs shr test_sense test_ref
-+ trim_clk trim_start reset_n code_select code_in4 code_in3 code_in2 code_in1 code_in0
-+ bias_range1 bias_range0 out_signal out_reset code4 code3 code2 code1 code0 trim_error column
 
 .control
 save time v(sel) v(shs) v(shr) v(rst) v(pd) v(xcolumn.col) v(out_signal) v(out_reset)

@@ -2,16 +2,9 @@ trim bench: the tester's sequence, the code and test_sense after each trim_clk p
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/column.sp
 .include $ROOT/benches/column_stimulus.inc
+.include $ROOT/benches/column_fixture.inc
 
 .model trim_logic d_cosim simulation="$ROOT/build/cosim/trim_search.so"
-.model logic_in adc_bridge in_low={0.45*vdd_core} in_high={0.55*vdd_core} rise_delay=10p fall_delay=10p
-.model logic_out dac_bridge out_low=0 out_high={vdd_core} t_rise=2n t_fall=2n
-
-* supplies
-evdd vdd_source 0 supply_n 0 {vdd}
-vdd_meter vdd_source vdd 0
-ecore core_source 0 supply_n 0 {vdd_core}
-vcore_meter core_source vdd_core 0
 
 * no reads during the trim
 rsel sel 0 1k
@@ -19,37 +12,13 @@ rshs shs 0 1k
 rrst rst 0 1k
 rshr shr 0 1k
 
-* tester: 250 kohm and probe on test_sense, 0.5 V reference
-rtester test_sense 0 250k
-ctester test_sense 0 5p
-vreference reference 0 0.5
-rreference reference test_ref 2k
-creference test_ref 0 5p
-
-* logic inputs, 2 kohm drivers
-ereset reset_drive 0 reset_n_n 0 {vdd_core}
-rreset reset_drive reset_n 2k
-estart start_drive 0 trim_start_n 0 {vdd_core}
-rstart start_drive trim_start 2k
-eclock clock_drive 0 trim_clk_n 0 {vdd_core}
-rclock clock_drive trim_clk 2k
+* no stored code
 rselect code_select 0 2k
-erange0 range0_drive 0 supply_n 0 {vdd_core}
-rrange0 range0_drive bias_range0 2k
-rrange1 bias_range1 0 2k
 rcode4 code_in4 0 10k
 rcode3 code_in3 0 10k
 rcode2 code_in2 0 10k
 rcode1 code_in1 0 10k
 rcode0 code_in0 0 10k
-
-xphotodiode pd 0 cap_cmim w=3.65u l=3.65u
-xload_signal out_signal 0 cap_cmim w=25.8u l=25.8u
-xload_reset out_reset 0 cap_cmim w=25.8u l=25.8u
-
-xcolumn vdd 0 vdd_core pd sel rst shs shr test_sense test_ref
-+ trim_clk trim_start reset_n code_select code_in4 code_in3 code_in2 code_in1 code_in0
-+ bias_range1 bias_range0 out_signal out_reset code4 code3 code2 code1 code0 trim_error column
 
 .control
 save time v(test_sense) v(vdd_core) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error)

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
-requirements and the plan. They worked concrete cases by hand; nothing was simulated at review. Each
+requirements and the plan. They worked concrete cases by hand, and nothing was simulated at review. Each
 finding below was fixed in the plan. The last column says which bench or run covers the finding and
 whether that bench exists yet.
 
@@ -34,7 +34,7 @@ Findings
        current through a cascode and a PMOS mirror, less half a step, so it rounds to the nearest code. The
        cascode holds the sink drain at 0.9 to 1.35 V, near the dark read level, because the sink's output
        conductance otherwise moves the read current by up to 4% from the trimmed value.
-     - DAC bench prints untrimmed_ua and nearest_code at every corner; rows bias_trimmed and
+     - DAC bench prints untrimmed_ua and nearest_code at every corner, and rows bias_trimmed and
        bias_trimmed_mismatch on the column bench (exist).
    * - R3
      - With a 1.33 us pin time constant and a 10 us clock, the comparator is strobed on the edge that
@@ -62,7 +62,7 @@ Findings
      - Soft-reset lag puts the previous frames into the delta-reset difference, so a staircase of single
        frames makes the incremental gain depend on frame order.
      - Medium
-     - Gain and swing are taken on the last of three repeated frames of each exposure; lag is printed on its
+     - Gain and swing are taken on the last of three repeated frames of each exposure, and lag is printed on its
        own as the first-frame error after a step from dark to 200 mV.
      - Column bench prints gain, swing_v and lag_pct (exists).
    * - R7

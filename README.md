@@ -138,11 +138,11 @@ ngspice's vlnggen script), Python 3 with NumPy and pytest, and GNU make.
 | pd | analog | | photodiode node of the pixel (the photodiode itself is in the benches) |
 | sel | in | vdd | row select, high for the whole read of a row |
 | rst | in | vdd | pixel soft reset, pulsed inside the read |
-| shs, shr | in | vdd | sample signal and sample reset; high tracks, the falling edge holds |
+| shs, shr | in | vdd | sample signal and sample reset (high tracks, the falling edge holds) |
 | test_sense | out | analog | the sink's current less Iu/2 during the trim, into the tester's 250 kohm |
 | test_ref | in | analog | the tester's 0.5 V reference |
 | trim_clk, trim_start, reset_n | in | vdd_core | trim clock (25 us), search start, asynchronous logic reset |
-| code_select, code_in[4:0] | in | vdd_core | static; code_select high drives the DAC from code_in, the stored code, with no clock |
+| code_select, code_in[4:0] | in | vdd_core | static inputs (code_select high drives the DAC from code_in, the stored code, with no clock) |
 | bias_range[1:0] | in | vdd_core | static sink range: 1, 2, 4, 8 uA for 00, 01, 10, 11 (01 in use and for the trim) |
 | out_signal, out_reset | out | analog | held signal and reset levels into the ADC (1 pF each) |
 | code[4:0] | out | vdd_core | trim code, read by the tester and stored by the chip |
@@ -159,7 +159,7 @@ A 10 us row runs as below, times from the rising edge of sel.
 | 3.2 to 4.2 | rst high, soft reset |
 | 4.2 | shr rises |
 | 7.2 | shr falls, the reset level is held |
-| 7.5 | sel falls; the sink gate is driven to vdd for about 0.3 us and pulls the line to ground, then returns to vbias, where the sink carries no current |
+| 7.5 | sel falls, and the sink gate is driven to vdd for about 0.3 us to pull the line to ground before it returns to vbias, where the sink carries no current |
 
 The held differential output is out_reset less out_signal. Soft reset leaves a lag: the first frame after a
 step from dark to a 200 mV exposure reads low by the lag_pct figure in the results, and steady exposures read
@@ -185,7 +185,7 @@ or shorted test pin gives.
 |---|---|
 | spice/ | one hand-written subcircuit a block: pixel, sink, bias, sampler, comparator, level_shift, and the top, column |
 | rtl/ | trim_search.sv, and trim_search_cosim.sv, its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks, one a bench; column_timing.py is the column bench's timeline, gen_column_stimulus.py writes its clocks (column_stimulus.inc) from it, and column_post.py measures its waveforms |
+| benches/ | ngspice decks, one a bench. The column and trim benches share column_fixture.inc (supplies, tester, drivers, loads). column_timing.py is the column bench's timeline, gen_column_stimulus.py writes its clocks (column_stimulus.inc) from it, and column_post.py measures its waveforms |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
 | tests/ | tests of the measurement scripts (cases/ holds their inputs) and the planted faults (faults/) |
 | doc/ | design review table and the log of design failures |
