@@ -107,8 +107,9 @@ block at the crossings of the ranges. These design items are open as well:
   about 6.4 uA at slow_cold and 10.7 uA at fast_hot.
 - The trim range is used up at fast_hot. There the search ends at code 1, and a 30-sample mismatch run of the
   dac bench at that corner (`signoff sim signoff/butcolumn.toml dac --corner fast_hot --samples 30`) gave
-  untrimmed currents of 2.45 to 2.66 uA and nearest codes 0 to 3. Code 0 still gives about 1.98 uA in the
-  worst sample, so the row holds, but no margin is left below it.
+  untrimmed currents of 2.45 to 2.66 uA and nearest codes 0 to 3. Code 0 carries 32/43 of the code 11 current,
+  which works out to about 1.98 uA in the worst sample, so the trim still reaches 2 uA there, but no margin is
+  left below it.
 - The offset bench reads only two rows, so its dark output carries a soft-reset lag of about 12 mV in its
   mean. The row judges the sigma, which the lag does not affect.
 - The noise bench's operating point comes from ngspice's transient fallback, because the reset hold node
