@@ -45,7 +45,7 @@ bcs). Mismatch runs use fixed seeds.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | mismatch (fixed seeds) | bench |
 |---|---|---|---|---|---|---|---|
-| readout time, select to line within 0.25 mV, trimmed 2 uA | at most 1.2 us | 0.373 | 0.350 | 0.465 | 0.384 | 0.347 to 0.354 (10 at slow_cold) | column |
+| readout time, select to line within 0.25 mV, trimmed 2 uA | at most 1.2 us | 0.373 | 0.352 | 0.466 | 0.386 | 0.347 to 0.352 (10 at slow_cold) | column |
 | linear differential swing, 2.7 V, slow, -20 C | at least 0.3 V | | 0.783 | | | 0.779 to 0.791 (10 at slow_cold) | column |
 | gain, held output over a 200 mV photodiode drop (function_typical, function) | 0.7 to 1.0 | 0.835 | 0.806 | 0.789 | 0.847 | | column |
 | column bias after trim | 1.9 to 2.1 uA | 2.015 | 1.964 | 1.983 | 2.031 | 1.946 to 1.997 (10 at slow_cold) | column |
@@ -62,8 +62,8 @@ bcs). Mismatch runs use fixed seeds.
 | level shifter, slowest edge, vdd 3.6 V with vdd_core 1.08 V (own row) | at most 100 ns | | | | | 2.06 to 2.14 (10 at slow_cold, vdd 3.6 V) | level_shift |
 | sink current after a power cycle on the stored code, no tester (own row) | 1.9 to 2.1 uA | 2.013 | 1.963 | 1.982 | 2.028 | | column |
 
-The figures in the table come from one `signoff run signoff/butcolumn.toml` on the schematic, which ended
-SIGNOFF OPEN. The column bench's swing is given at slow_cold, the row's corner. At the other corners the
+The figures in the table come from one `signoff run signoff/butcolumn.toml` on the schematic, made by
+`.ci/run` on a fresh clone, which ended SIGNOFF OPEN. The column bench's swing is given at slow_cold, the row's corner. At the other corners the
 incremental gain had not fallen 10% at the brightest exposure (a 1.15 V drop), so only lower bounds are
 known there: 1.00 V at typical, 0.87 V at slow_hot and 1.10 V at fast_hot.
 
