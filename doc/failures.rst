@@ -6,7 +6,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 Logic input buffers wired backwards
 -----------------------------------
 
-The trim search never left code 11 in the first column run. The standard-cell buffers between the logic
+The trim search never left code 11 in the first run of the trim bench at typical (schematic). The standard-cell buffers between the logic
 pins and the co-simulated logic had been instantiated input first, but the kit's cells take the output
 first (``X A VDD VSS``), so each buffer drove the pin and the logic's input sat near mid-rail. The input
 buffers were rewired output first.
@@ -14,14 +14,14 @@ buffers were rewired output first.
 Pin voltage read inside the comparator's kickback
 -------------------------------------------------
 
-The trim bench printed test_sense 2 us after each strobe, where the comparator's kickback (about 37 mV,
+The trim bench (typical, schematic) printed test_sense 2 us after each strobe, where the comparator's kickback (about 37 mV,
 decaying with the pin's 1.3 us time constant) still added several millivolts, so a correct decision looked
 wrong. test_sense is now sampled 0.2 us before each strobe.
 
 Comparator decision alternating across a 2.6 mV band
 ----------------------------------------------------
 
-A NOR latch loaded the two StrongARM outputs differently depending on the state it held, and a strong tail
+In a comparator test deck at typical (schematic), a NOR latch loaded the two StrongARM outputs differently depending on the state it held, and a strong tail
 device kicked the 250 kohm pin by about 12 mV before the decision. Inverters now buffer both outputs into a
 NAND latch, and the tail is a weak 1 um by 6 um device.
 
@@ -48,20 +48,20 @@ the name hides ngspice's ``ln()`` function. No deck of the project uses that nam
 DAC unit current 20% off the reference
 --------------------------------------
 
-Narrow 0.5 um DAC units carried more current per W/L than a wide reference diode, so the unit current came
+In the dac bench at typical (schematic), narrow 0.5 um DAC units carried more current per W/L than a wide reference diode, so the unit current came
 out about 20% away from its design value. The reference diode and its mirror are now built from 22 fingers
 of the 0.5 um unit.
 
 Buffer reference current 15% high
 ---------------------------------
 
-At l of 2.5 um the ibuf copy, whose drain sits near 2.5 V against the diode's 0.55 V, gained 15% from
+In a DC run of the bias at typical (schematic), at l of 2.5 um the ibuf copy, whose drain sits near 2.5 V against the diode's 0.55 V, gained 15% from
 drain-induced barrier lowering. The NMOS pair and the copy are now 5 um long, which leaves +4%.
 
 Startup bench passing on an empty bias
 --------------------------------------
 
-With no bias circuit, vbias floated and the sink drew 25 uA, which settled quickly and passed the row. The
+In the startup bench at typical (schematic), with no bias circuit, vbias floated and the sink drew 25 uA, which settled quickly and passed the row. The
 bench now requires the final sink current to lie between 0.5 and 5 uA and otherwise prints the time left in
 the run.
 
@@ -69,7 +69,7 @@ Trim level far from the read level
 ----------------------------------
 
 With the trim cascode holding the sink drain at 0.4 to 0.62 V, the sink's output conductance made the current
-during a read up to 4.3% higher than the trimmed value at fast_hot, because the dark line sits at 0.9 to
+during a read up to 4.3% higher (sink test deck, fast_hot, schematic) than the trimmed value at fast_hot, because the dark line sits at 0.9 to
 1.8 V. The cascode bias now comes from two stacked diodes carrying Iu/2, which hold the drain at 0.9 to
 1.35 V, and the worst difference between trim and read is about 2%.
 
@@ -77,12 +77,12 @@ Buffer noise too high
 ---------------------
 
 The followers' current sources made about as much noise as the followers themselves (133 uV at the held
-outputs). The source unit is now 1.5 um by 6 um and the followers 16 um by 2 um, giving 121 uV.
+outputs, noise bench at typical, schematic). The source unit is now 1.5 um by 6 um and the followers 16 um by 2 um, giving 121 uV.
 
 Noise bench at the wrong operating point
 ----------------------------------------
 
-Holding the photodiode through 1 Tohm or 1 Gohm left the operating point unconverged, with the photodiode at
+In the noise bench at typical (schematic), holding the photodiode through 1 Tohm or 1 Gohm left the operating point unconverged, with the photodiode at
 0.86 V instead of 2.39 V, so the noise was taken at the wrong point with no error. The photodiode is now held
 through a noiseless 1 Mohm resistor and the bench prints the dark level it used.
 
@@ -90,21 +90,22 @@ Photocurrent during the reset sample
 ------------------------------------
 
 The first column bench exposed the photodiode from 4.5 us to 9.5 us of each row, while shr tracked the reset
-level until 7.2 us, so the reset sample already held half of the next exposure. Gain read 1.06 and lag 54%.
+level until 7.2 us, so the reset sample already held half of the next exposure. Gain read 1.06 and lag 54% (column bench,
+typical, schematic).
 The exposure now runs from 7.4 us to 9.9 us, after the reset level is held.
 
 Column bench limited to 20 ns steps
 -----------------------------------
 
 ngspice limits the step to the print step when no maximum is given, so the column bench took 20 ns steps
-through the quiet parts of the trim and each row, and a run took 12 minutes. With a 50 ns maximum step and
-a staircase of nine exposures a run takes about 5.5 minutes.
+through the quiet parts of the trim and each row, and a run at typical took 12 minutes. With a 50 ns maximum step and
+a staircase of nine exposures a run took about 5.5 minutes (column bench, typical and slow_cold, schematic).
 
 Exposures short of their nominal drop
 -------------------------------------
 
 The column bench sized each photocurrent for the photodiode's 20 fF alone, but the pd node also carries the
 follower's gate and the reset device's junction, about 7 fF more. Every exposure dropped the photodiode by
-only 71 to 77% of its nominal value, so the mid-range point sat near 145 mV instead of 200 mV and the
+only 71 to 77% of its nominal value (column bench, slow_cold and typical, schematic), so the mid-range point sat near 145 mV instead of 200 mV and the
 staircase stopped before the knee of the transfer. The photocurrents are now sized for 27 fF, and a 1150 mV
 step was added so that the knee is crossed at slow_cold.

@@ -103,8 +103,9 @@ block at the crossings of the ranges. These design items are open as well:
 - Gate oxide at 3.6 V. The level shifters' PMOS, the comparator's strobe inverter and shift-down PMOS, and the
   sink's gate switch and trim-path pull-off devices hold vdd across their oxide whenever they are idle, which
   exceeds the kit's 3.3 V at the fast_hot supply.
-- The buffers' reference follows the untrimmed bias current, so each follower draws its 8 uA at typical but
-  about 6.4 uA at slow_cold and 10.7 uA at fast_hot.
+- The buffers' reference is a copy of the untrimmed core current, which the dac bench's untrimmed_ua puts at
+  0.77 and 1.27 times its typical value at slow_cold and fast_hot, so each follower's nominal 8 uA becomes
+  about 6.2 and 10.2 uA there.
 - The trim range is used up at fast_hot. There the search ends at code 1, and a 30-sample mismatch run of the
   dac bench at that corner (`signoff sim signoff/butcolumn.toml dac --corner fast_hot --samples 30`) gave
   untrimmed currents of 2.45 to 2.66 uA and nearest codes 0 to 3. Code 0 carries 32/43 of the code 11 current,
