@@ -118,8 +118,8 @@ block at the crossings of the ranges. These design items are open as well:
 
 ## Run times
 
-One column run at slow_cold takes about 5 minutes on one core. A whole `signoff run` took 16.5 minutes
-on 8 cores (127 CPU-minutes), so a 2-core machine needs about an hour.
+One column run at slow_cold takes about 5 minutes on one core. `.ci/run` on a fresh clone took 14.8 minutes
+on 8 cores (114 CPU-minutes, nearly all of it in `signoff run`), so a 2-core machine needs about an hour.
 
 ## Using it
 
