@@ -75,13 +75,12 @@ def window(waves, start, end):
     return (time >= start) & (time <= end)
 
 
-def mean_over(waves, key, start, end):
-    """Time average of a signal over [start, end], from its piecewise-linear waveform."""
+def mean_over(waves, values, start, end):
+    """Time average of a waveform's values over [start, end], taken as piecewise linear."""
     time = waves["time"]
     inside = window(waves, start, end)
     grid = np.concatenate(([start], time[inside], [end]))
-    values = np.interp(grid, time, waves[key])
-    return float(np.trapezoid(values, grid) / (end - start))
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (end - start))
 
 
 def rising_crossing(waves, key, level, start, end):
@@ -211,8 +210,8 @@ def measure(waves):
     mid_start = [start for start, exposure, _ in read_rows if exposure == t.MID_MV][-1]
     idle = max(max(abs(value) for value in waves["sink"][window(waves, start + 8.5 * t.US, start + 9.9 * t.US)])
                for start, _, _ in rows)
-    power = (mean_over({**waves, "p": waves["vdd"] * waves["i_vdd"] + waves["vdd_core"] * waves["i_core"]},
-                       "p", mid_start, mid_start + t.ROW))
+    supply_power = waves["vdd"] * waves["i_vdd"] + waves["vdd_core"] * waves["i_core"]
+    power = mean_over(waves, supply_power, mid_start, mid_start + t.ROW)
     peak, above = stress(waves, rows[0][0], rows[-1][0] + t.ROW)
 
     return {
@@ -220,7 +219,7 @@ def measure(waves):
         "swing_v": swing,
         "swing_knee_reached": int(reached),
         "gain": gain,
-        "bias_ua": mean_over(waves, "sink", dark_start + 2.5 * t.US, dark_start + 2.95 * t.US) / t.US,
+        "bias_ua": mean_over(waves, waves["sink"], dark_start + 2.5 * t.US, dark_start + 2.95 * t.US) / t.US,
         "idle_na": idle * 1e9,
         "power_uw": power * 1e6,
         "code": code_at(waves, t.CODE_CAPTURE),
@@ -232,7 +231,8 @@ def measure(waves):
         "dark_signal_v": dark["difference"],
         "bright_signal_v": points[-1][1],
         "stored_code": code_at(waves, t.STORED_READ),
-        "stored_bias_ua": mean_over(waves, "sink", t.STORED_READ + 2.5 * t.US, t.STORED_READ + 2.95 * t.US) / t.US,
+        "stored_bias_ua": mean_over(waves, waves["sink"], t.STORED_READ + 2.5 * t.US,
+                                    t.STORED_READ + 2.95 * t.US) / t.US,
     }
 
 
