@@ -34,10 +34,10 @@ test: check
 	signoff run $(CONFIG)
 
 column: all
-	signoff sim $(CONFIG) column --corner $(CORNER)
+	signoff sim $(CONFIG) column --corner $(CORNER) --samples 0
 
 trim: all
-	signoff sim $(CONFIG) trim --corner $(CORNER)
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf build

@@ -63,9 +63,10 @@ bcs). Mismatch runs use fixed seeds.
 | sink current after a power cycle on the stored code, no tester (own row) | 1.9 to 2.1 uA | 2.013 | 1.963 | 1.982 | 2.028 | | column |
 
 The figures in the table come from one `signoff run signoff/butcolumn.toml` on the schematic, made by
-`.ci/run` on a fresh clone, which ended SIGNOFF OPEN. The column bench's swing is given at slow_cold, the row's corner. At the other corners the
-incremental gain had not fallen 10% at the brightest exposure (a 1.15 V drop), so only lower bounds are
-known there: 1.00 V at typical, 0.87 V at slow_hot and 1.10 V at fast_hot.
+`.ci/run` on a fresh clone, which ended SIGNOFF OPEN. The column bench's swing is given at slow_cold, the
+row's corner. At the other corners the incremental gain had not fallen 10% at the brightest exposure (a
+1.15 V drop), so only lower bounds are known there: 1.00 V at typical, 0.87 V at slow_hot and 1.10 V at
+fast_hot.
 
 ### Reported figures
 
@@ -86,9 +87,9 @@ These figures have no limit. Each comes from the bench named, on the schematic.
 | vdd across the trim path's pull-off gates, and time above 3.3 V (V, us) | 3.3, 0 | 2.7, 0 | 2.7, 0 | 3.6, 25.8 of 35 | startup |
 
 The range and static-stress figures come from `signoff sim` runs of the dac and startup benches at the four
-corners, made after the sign-off run with the same circuits. At slow_cold the search ends one code below the
-DAC bench's nearest code: the trim path reads the sink about 1.5% higher than a read at the dark line level,
-and the trimmed current is 1.8% low, inside the 5% limit. Soft reset gives the large lag figures. A single
+corners, with the same circuits and benches as the sign-off run. At slow_cold the search ends one code below
+the dac bench's nearest code, because the trim path reads the sink slightly higher than a read at the dark
+line level does. The trimmed current there is 1.8% low, inside the 5% limit. Soft reset gives the large lag figures. A single
 frame after a step reads low by that share, and steady exposures read correctly.
 
 A row marked unmet is also listed, with its reason, in signoff/pending, which CI prints.
