@@ -38,7 +38,7 @@ column: all
 
 trim: all
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
-	grep -E '^(period|trimmed_code|trim_error)' build/signoff/butcolumn.sim.trim/spec/trim/$(CORNER)/run.log
+	grep -E '^(period|trimmed_code =|trim_error =)' build/signoff/butcolumn.sim.trim/spec/trim/$(CORNER)/run.log
 
 clean:
 	rm -rf build
