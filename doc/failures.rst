@@ -109,3 +109,10 @@ follower's gate and the reset device's junction, about 7 fF more. Every exposure
 only 71 to 77% of its nominal value (column bench, slow_cold and typical, schematic), so the mid-range point sat near 145 mV instead of 200 mV and the
 staircase stopped before the knee of the transfer. The photocurrents are now sized for 27 fF, and a 1150 mV
 step was added so that the knee is crossed at slow_cold.
+
+Other rows' select loads drawn at half size
+-------------------------------------------
+
+The column top modelled the 255 other rows' off select devices at w of 1 um, while the pixel's select device
+is 2 um wide, so the bit line carried only half of the other rows' select junctions and overlap. The load
+now uses the pixel's select geometry. The readout figures in the README come from runs after the fix.

@@ -5,7 +5,7 @@
 * pixel and bit line
 xpixel pd col sel rst vdd vss pixel
 * other 255 rows: off select devices, one evaluation for all
-xrows vdd vss col vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u m=255
+xrows vdd vss col vss sg13_hv_nmos w=2u l=0.6u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u m=255
 xwire_col col vss cparasitic c=2p
 
 * read path
