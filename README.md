@@ -45,22 +45,22 @@ bcs). Mismatch runs use fixed seeds.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | mismatch (fixed seeds) | bench |
 |---|---|---|---|---|---|---|---|
-| readout time, select to line within 0.25 mV, trimmed 2 uA | at most 1.2 us | 0.373 | 0.352 | 0.466 | 0.386 | 0.347 to 0.352 (10 at slow_cold) | column |
-| linear differential swing, 2.7 V, slow, -20 C | at least 0.3 V | | 0.783 | | | 0.779 to 0.791 (10 at slow_cold) | column |
-| gain, held output over a 200 mV photodiode drop (function_typical, function) | 0.7 to 1.0 | 0.835 | 0.806 | 0.789 | 0.847 | | column |
-| column bias after trim | 1.9 to 2.1 uA | 2.015 | 1.964 | 1.983 | 2.031 | 1.946 to 1.997 (10 at slow_cold) | column |
+| readout time, select to line within 0.25 mV, trimmed 2 uA | at most 1.2 us | 0.400 | 0.373 | 0.503 | 0.414 | 0.370 to 0.378 (10 at slow_cold) | column |
+| linear differential swing, 2.7 V, slow, -20 C | at least 0.3 V | | 0.785 | | | 0.780 to 0.792 (10 at slow_cold) | column |
+| gain, held output over a 200 mV photodiode drop (function_typical, function) | 0.7 to 1.0 | 0.836 | 0.807 | 0.789 | 0.848 | | column |
+| column bias after trim | 1.9 to 2.1 uA | 2.016 | 1.964 | 1.983 | 2.031 | 1.947 to 1.997 (10 at slow_cold) | column |
 | trim code monotonic, smallest step over mean step | at least 0% | 99.8 | 99.8 | 99.8 | 99.8 | 74.9 to 97.3 (30 at slow_cold) | dac |
-| sink current between reads | at most 10 nA | 0.008 | 0.007 | 0.030 | 0.48 | | column |
+| sink current between reads | at most 10 nA | 0.012 | 0.004 | 0.069 | 0.94 | | column |
 | bias start-up after a 10 us ramp | at most 5 us | 0.65 | 1.83 | 1.12 | 0.53 | | startup |
 | self-biased loop, peak return ratio | at most 0.9 | 0.396 | 0.401 | 0.391 | 0.395 | | bias_loop |
 | column offset sigma after sampling, before trim | at most 3 mV | | | | | 1.11 (30 at typical) | offset |
-| column power, mean over a 10 us row | at most 160 uW | 86.5 | | | | | column |
+| column power, mean over a 10 us row | at most 160 uW | 86.6 | | | | | column |
 | model readout time against transistors, 1, 2, 4, 8 uA and each corner | within 15% | unmet, the model is not built | | | | | model |
 | trim logic bench, reset test, flow slack and routing | no failure, no unknown output, no negative slack, no violation | unmet, not built | | | | | logic, flow |
 | stretch: read noise, estimate from .noise with reset and sampled kT/C added | at most 450 uV | 433 | | | | | noise |
 | stretch: readout energy per row at 2 uA over 8 uA (model) | below 1 | unmet, the model is not built | | | | | model |
 | level shifter, slowest edge, vdd 3.6 V with vdd_core 1.08 V (own row) | at most 100 ns | | | | | 2.06 to 2.14 (10 at slow_cold, vdd 3.6 V) | level_shift |
-| sink current after a power cycle on the stored code, no tester (own row) | 1.9 to 2.1 uA | 2.013 | 1.963 | 1.982 | 2.028 | | column |
+| sink current after a power cycle on the stored code, no tester (own row) | 1.9 to 2.1 uA | 2.014 | 1.963 | 1.982 | 2.029 | | column |
 
 The figures in the table come from one `signoff run signoff/butcolumn.toml` on the schematic, made by
 `.ci/run` on a fresh clone, which ended SIGNOFF OPEN. The column bench's swing is given at slow_cold, the
@@ -80,8 +80,8 @@ These figures have no limit. Each comes from the bench named, on the schematic.
 | untrimmed sink current at code 11, 30 mismatch samples (uA) | | 1.456 to 1.631 | | | dac |
 | sink current at code 11 on range 00, 01, 10, 11 (uA) | 1.02, 2.04, 4.06, 8.10 | 0.79, 1.58, 3.14, 6.26 | 1.02, 2.04, 4.06, 8.09 | 1.30, 2.59, 5.17, 10.29 | dac |
 | drift of the 27 C code to -20 C and to 70 C (%) | -12.9, +12.0 | -13.1, +12.1 | -13.1, +12.1 | -12.7, +11.8 | dac |
-| lag, first-frame error after a step from dark to 200 mV (%) | 31.5 | 18.5 | 23.2 | 45.3 | column |
-| vbias within 0.3 mV after sel rises (us) | 0.126 | 0.122 | 0.143 | 0.141 | column |
+| lag, first-frame error after a step from dark to 200 mV (%) | 33.7 | 18.9 | 23.4 | 48.9 | column |
+| vbias within 0.3 mV after sel rises (us) | 0.128 | 0.125 | 0.146 | 0.143 | column |
 | largest gate voltage across the select, sampling and sink gate oxide (V) | 3.31 | 2.71 | 2.71 | 3.61 | column |
 | time above 3.3 V on those gates, per row (us) | 0.04 | 0 | 0 | 0.32 | column |
 | vdd across the trim path's pull-off gates, and time above 3.3 V (V, us) | 3.3, 0 | 2.7, 0 | 2.7, 0 | 3.6, 25.8 of 35 | startup |
@@ -119,8 +119,8 @@ block at the crossings of the ranges. These design items are open as well:
 
 ## Run times
 
-One column run at slow_cold takes about 5 minutes on one core. `.ci/run` on a fresh clone took 14.8 minutes
-on 8 cores (114 CPU-minutes, nearly all of it in `signoff run`), so a 2-core machine needs about an hour.
+One column run at slow_cold takes about 5 minutes on one core. `.ci/run` on a fresh clone took 17.9 minutes
+on 8 cores (138 CPU-minutes, nearly all of it in `signoff run`), so a 2-core machine needs about an hour.
 
 ## Using it
 
