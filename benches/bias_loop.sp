@@ -3,16 +3,17 @@ bias_loop bench: return ratio of the beta multiplier's loop at its operating poi
 vdd vdd 0 {vdd}
 vcore vdd_core 0 {vdd_core}
 
-* code 11 and range 01, 5 kohm drivers
+* code 12 and range 01, 5 kohm drivers
 rcode4 code4 0 5k
 rcode3 code3 vdd 5k
-rcode2 code2 0 5k
-rcode1 code1 vdd 5k
-rcode0 code0 vdd 5k
+rcode2 code2 vdd 5k
+rcode1 code1 0 5k
+rcode0 code0 0 5k
 rrange1 range1 0 5k
 rrange0 range0 vdd 5k
+rcheck check_high 0 5k
 
-xbias vdd 0 code4 code3 code2 code1 code0 range1 range0 vbias ihalf ibuf bias
+xbias vdd 0 code4 code3 code2 code1 code0 check_high range1 range0 vbias ihalf ibuf bias
 
 * the operating point starts from the running state, not the zero-current one
 .nodeset v(xbias.gate_n)=0.55 v(xbias.gate_p)={vdd-0.9} v(xbias.start)={vdd}

@@ -1,4 +1,4 @@
-dac bench: sink current over the 32 codes at range 01, at code 11 on each range, and the drift of the 27 C code
+dac bench: sink current over the 32 codes at range 01, at code 12 on each range, and the drift of the 27 C code
 
 vdd vdd 0 {vdd}
 vcore vdd_core 0 {vdd_core}
@@ -19,8 +19,9 @@ vrange1 range1_drive 0 0
 vrange0 range0_drive 0 {vdd}
 rrange1 range1_drive range1 5k
 rrange0 range0_drive range0 5k
+rcheck check_high 0 5k
 
-xbias vdd 0 code4 code3 code2 code1 code0 range1 range0 vbias ihalf ibuf bias
+xbias vdd 0 code4 code3 code2 code1 code0 check_high range1 range0 vbias ihalf ibuf bias
 
 * the operating point starts from the running state, not the zero-current one
 .nodeset v(xbias.gate_n)=0.55 v(xbias.gate_p)={vdd-0.9} v(xbias.start)={vdd}
@@ -45,10 +46,10 @@ let isink = -i(vread)
 let steps = isink[1,31] - isink[0,30]
 let mean_step = (isink[31] - isink[0])/31
 let min_step_pct = -100
-if isink[11] > 0.5u & mean_step > 0
+if isink[12] > 0.5u & mean_step > 0
   let min_step_pct = 100*vecmin(steps)/mean_step
 end
-let untrimmed_ua = 1e6*isink[11]
+let untrimmed_ua = 1e6*isink[12]
 let error = abs(isink - 2u)
 let nearest_code = 0
 let index = 1
@@ -62,8 +63,8 @@ echo "min_step_pct = $&min_step_pct"
 echo "untrimmed_ua = $&untrimmed_ua"
 echo "nearest_code = $&nearest_code"
 
-* the sink at code 11 on each range, 01 restored after
-alter vcode dc = 11
+* the sink at code 12 on each range, 01 restored after
+alter vcode dc = 12
 op
 let supply = v(vdd)
 set supply = "$&supply"

@@ -14,22 +14,23 @@ xrows col 0 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=255 as=1.2p ad=1.2p ps=5.2u pd=5
 
 * sink, bias and sampler
 xsink col vbias sel trim_mode test_sense ihalf vdd 0 sink
-xbias vdd 0 code4 code3 code2 code1 code0 range1 range0 vbias ihalf ibuf bias
+xbias vdd 0 code4 code3 code2 code1 code0 check_high range1 range0 vbias ihalf ibuf bias
 xsamp col shs shr out_signal out_reset ibuf vdd 0 sampler
 xload_s out_signal 0 cap_cmim w=25.82u l=25.82u
 xload_r out_reset 0 cap_cmim w=25.82u l=25.82u
 rsense test_sense 0 250k
 csense test_sense 0 5p
 
-* code 11 at range 01, trim off
+* code 12 at range 01, trim off
 vhigh high 0 {vdd}
 rcode4 code4 0 2k
 rcode3 code3 high 2k
-rcode2 code2 0 2k
-rcode1 code1 high 2k
-rcode0 code0 high 2k
+rcode2 code2 high 2k
+rcode1 code1 0 2k
+rcode0 code0 0 2k
 rrange1 range1 0 2k
 rrange0 range0 high 2k
+rcheck check_high 0 2k
 rtrim trim_mode 0 2k
 
 * row selected, signal sample tracking

@@ -1,19 +1,20 @@
-startup bench: bias start-up from a 10 us supply ramp, sink current at code 11 and range 01
+startup bench: bias start-up from a 10 us supply ramp, sink current at code 12 and range 01
 
 * supplies ramp from zero
 vdd vdd 0 pwl(0 0 10u {vdd})
 vcore vdd_core 0 pwl(0 0 10u {vdd_core})
 
-* code 11 (01011) and range 01 at vdd level, 5 kohm drivers
+* code 12 (01100) and range 01 at vdd level, 5 kohm drivers
 rcode4 code4 0 5k
 rcode3 code3 vdd 5k
-rcode2 code2 0 5k
-rcode1 code1 vdd 5k
-rcode0 code0 vdd 5k
+rcode2 code2 vdd 5k
+rcode1 code1 0 5k
+rcode0 code0 0 5k
 rrange1 range1 0 5k
 rrange0 range0 vdd 5k
+rcheck check_high 0 5k
 
-xbias vdd 0 code4 code3 code2 code1 code0 range1 range0 vbias ihalf ibuf bias
+xbias vdd 0 code4 code3 code2 code1 code0 check_high range1 range0 vbias ihalf ibuf bias
 
 * sink idle, its drain held at a read level through a meter
 rsel sel 0 5k

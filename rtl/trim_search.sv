@@ -13,7 +13,7 @@ module trim_search (
     output logic       trim_error
 );
 
-  localparam logic [4:0] NominalCode = 5'd11;
+  localparam logic [4:0] NominalCode = 5'd12;
 
   typedef enum logic [1:0] {
     Idle,

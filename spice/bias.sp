@@ -1,9 +1,9 @@
-.subckt bias vdd vss code4 code3 code2 code1 code0 range1 range0 vbias ihalf ibuf
+.subckt bias vdd vss code4 code3 code2 code1 code0 check_high range1 range0 vbias ihalf ibuf
 
 * beta multiplier, I0 = UT ln(8) / R, about 1 uA
 xm1 gate_n gate_n vss vss sg13_hv_nmos w=40u l=5u ng=4 as=24p ad=24p ps=45u pd=45u ; weak inversion at 1 uA, 200 um2 for 0.5 mV sigma, long against DIBL
 xm2 gate_p gate_n source_r vss sg13_hv_nmos w=320u l=5u ng=32 as=192p ad=192p ps=360u pd=360u ; eight times xm1 for ln(8)
-xr source_r vss vss rppd w=1u l=253u ; 65 kohm sets I0 so that code 11 gives 2 uA at typical
+xr source_r vss vss rppd w=1u l=249u ; 64 kohm sets I0 so that code 12 gives 2 uA at typical
 xm3 gate_n gate_p vdd vdd sg13_hv_pmos w=11u l=6u ng=22 as=6.6p ad=6.6p ps=34u pd=34u ; 22 fingers of the dac unit, so Iu = I0 / 22
 xm4 gate_p gate_p vdd vdd sg13_hv_pmos w=11u l=6u ng=22 as=6.6p ad=6.6p ps=34u pd=34u ; reference diode of the dac, same fingers as xm3
 
@@ -13,10 +13,12 @@ xstart_hold start vss cap_cmim w=12u l=12u ; 0.2 pF, four times the kick gate th
 xstart_kick gate_n start vdd vdd sg13_hv_pmos w=1u l=20u as=0.6p ad=0.6p ps=3.2u pd=3.2u ; long, a few uA into xm1 while start is low
 
 * buffer reference and half step
-xbuf ibuf gate_n vss vss sg13_hv_nmos w=40u l=5u ng=4 as=24p ad=24p ps=45u pd=45u ; copy of xm1, 1 uA
+xbuf ibuf gate_n vss vss sg13_hv_nmos w=20u l=5u ng=2 as=12p ad=12p ps=22.5u pd=22.5u ; half of xm1, 0.5 uA, so the bias stays under 6 uA at fast_hot
 xhalf ihalf gate_p vdd vdd sg13_hv_pmos w=0.5u l=12u as=0.3p ad=0.3p ps=2.2u pd=2.2u ; dac unit at twice its length, Iu/2
 
-* dac units, 0.5u by 6u for about 3% sigma at ss and -20 C, each its own instance
+* Dac units, 0.5u by 6u for about 3% sigma at ss and -20 C, each its own instance. Thirty fixed
+* units and code 12 nominal put the spread of the untrimmed current, 0.71 to 1.30 times typical,
+* two codes inside each end.
 xu0 vbias gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xu1 vbias gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xu2 vbias gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
@@ -47,8 +49,6 @@ xu26 vbias gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.
 xu27 vbias gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xu28 vbias gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xu29 vbias gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xu30 vbias gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xu31 vbias gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xb0_0 bit0 gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xb1_0 bit1 gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xb1_1 bit1 gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
@@ -88,6 +88,11 @@ xs2 bit2 code2 vbias vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2
 xs3 bit3 code3 vbias vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xs4 bit4 code4 vbias vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
+* One more unit for the end check at code 31. The trim path subtracts half a step, so a strobe at
+* code 31 plus this unit compares the sink with the target half a step below code 31.
+xb5_0 bit5 gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xs5 bit5 check_high vbias vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+
 * range complements
 xr1p range1_n range1 vdd vdd sg13_hv_pmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u ; minimum inverter at vdd
 xr1n range1_n range1 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
@@ -95,14 +100,14 @@ xr0p range0_n range0 vdd vdd sg13_hv_pmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd
 xr0n range0_n range0 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
 * vbias diode, segments of the sink's finger: 8, 4, 2, 1 in use for range 00, 01, 10, 11
-xd1 vbias vbias vss vss sg13_hv_nmos w=5u l=4u ng=1 as=3p ad=3p ps=11.2u pd=11.2u ; one sink finger, always in
-xd2 seg2 vbias vss vss sg13_hv_nmos w=5u l=4u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
-xd3 seg34 vbias vss vss sg13_hv_nmos w=5u l=4u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
-xd4 seg34 vbias vss vss sg13_hv_nmos w=5u l=4u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
-xd5 seg58 vbias vss vss sg13_hv_nmos w=5u l=4u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
-xd6 seg58 vbias vss vss sg13_hv_nmos w=5u l=4u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
-xd7 seg58 vbias vss vss sg13_hv_nmos w=5u l=4u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
-xd8 seg58 vbias vss vss sg13_hv_nmos w=5u l=4u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd1 vbias vbias vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u ; one sink finger, always in
+xd2 seg2 vbias vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd3 seg34 vbias vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd4 seg34 vbias vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd5 seg58 vbias vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd6 seg58 vbias vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd7 seg58 vbias vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd8 seg58 vbias vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
 
 * segment switches, drop under 1 mV at 2 uA
 xg2a vbias range1_n seg2 vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u ; seg2 out only for range 11

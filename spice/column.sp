@@ -13,7 +13,7 @@ xsink col vbias sel trim_mode_hv test_sense ihalf vdd vss sink
 xsampler col shs shr out_signal out_reset ibuf vdd vss sampler
 
 * bias and trim
-xbias vdd vss code4_hv code3_hv code2_hv code1_hv code0_hv range1_hv range0_hv vbias ihalf ibuf bias
+xbias vdd vss code4_hv code3_hv code2_hv code1_hv code0_hv vss range1_hv range0_hv vbias ihalf ibuf bias
 xcomparator test_sense test_ref strobe_hv decision vdd vdd_core vss comparator
 xwire_vbias vbias vss cparasitic c=40f
 xwire_sense test_sense vss cparasitic c=60f

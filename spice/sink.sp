@@ -1,7 +1,7 @@
 .subckt sink col vbias sel trim_mode test_sense ihalf vdd vss
 
 * sink
-xsink col gate vss vss sg13_hv_nmos w=20u l=4u ng=4 as=9p ad=6p ps=33.6u pd=22.4u ; 80 um2, saturated above about 0.12 V at 2 uA
+xsink col gate vss vss sg13_hv_nmos w=20u l=8u ng=4 as=9p ad=6p ps=33.6u pd=22.4u ; 160 um2, saturated above about 0.15 V at 2 uA, l for output resistance
 
 * one-shot from sel falling
 * The pulse lasts until the rc node crosses the nor threshold, 0.22 to 0.34 us over the corners.
