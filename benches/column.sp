@@ -39,15 +39,17 @@ rstored0 stored0 code_in0 10k
 
 .control
 save time v(sel) v(shs) v(shr) v(rst) v(pd) v(xcolumn.col) v(out_signal) v(out_reset)
-+ v(xcolumn.vbias) v(vdd) v(vdd_core) i(vdd_meter) i(vcore_meter) v(test_sense)
++ v(xcolumn.vbias) v(vdd) v(vdd_core) i(vdd_meter) i(vbias_meter) i(vbuffer_meter) i(vsink_meter)
++ i(vcore_meter) v(test_sense)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error) v(xcolumn.trim_mode)
-+ @n.xcolumn.xsink.xsink.nsg13_hv_nmos[ids] v(xcolumn.xsink.gate)
-tran 20n 555u 0 50n
++ v(xcolumn.xsink.gate)
+tran 20n 580u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata column.dat v(sel) v(shs) v(shr) v(rst) v(pd) v(xcolumn.col) v(out_signal) v(out_reset)
-+ v(xcolumn.vbias) v(vdd) v(vdd_core) i(vdd_meter) i(vcore_meter) v(test_sense)
++ v(xcolumn.vbias) v(vdd) v(vdd_core) i(vdd_meter) i(vbias_meter) i(vbuffer_meter) i(vsink_meter)
++ i(vcore_meter) v(test_sense)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error) v(xcolumn.trim_mode)
-+ @n.xcolumn.xsink.xsink.nsg13_hv_nmos[ids] v(xcolumn.xsink.gate)
++ v(xcolumn.xsink.gate)
 .endc
 .end

@@ -5,11 +5,15 @@
 * supplies
 evdd vdd_source 0 supply_n 0 {vdd}
 vdd_meter vdd_source vdd 0
+vbias_meter vdd_source vdd_bias 0
+vbuffer_meter vdd_source vdd_buffer 0
+vsink_meter vss_sink 0 0
 ecore core_source 0 supply_n 0 {vdd_core}
 vcore_meter core_source vdd_core 0
 
 * tester: 250 kohm and probe on test_sense, 0.5 V reference with its pad
-rtester test_sense 0 250k
+.param tester_r = 250k
+rtester test_sense 0 {tester_r}
 ctester test_sense 0 5p
 vreference reference 0 0.5
 rreference reference test_ref 2k
@@ -35,6 +39,6 @@ xphotodiode pd 0 cap_cmim w=3.65u l=3.65u
 xload_signal out_signal 0 cap_cmim w=25.8u l=25.8u
 xload_reset out_reset 0 cap_cmim w=25.8u l=25.8u
 
-xcolumn vdd 0 vdd_core pd sel rst shs shr test_sense test_ref
+xcolumn vdd vdd_bias vdd_buffer 0 vss_sink vdd_core pd sel rst shs shr test_sense test_ref
 + trim_clk trim_start reset_n code_select code_in4 code_in3 code_in2 code_in1 code_in0
 + bias_range1 bias_range0 out_signal out_reset code4 code3 code2 code1 code0 trim_error column

@@ -15,8 +15,8 @@ SIGNALS = {
     "out_signal": "v(out_signal)", "out_reset": "v(out_reset)", "vbias": "v(xcolumn.vbias)",
     "vdd": "v(vdd)", "vdd_core": "v(vdd_core)", "i_vdd": "i(vdd_meter)", "i_core": "i(vcore_meter)",
     "code4": "v(code4)", "code3": "v(code3)", "code2": "v(code2)", "code1": "v(code1)", "code0": "v(code0)",
-    "trim_error": "v(trim_error)", "sink": "@n.xcolumn.xsink.xsink.nsg13_hv_nmos[ids]",
-    "sink_gate": "v(xcolumn.xsink.gate)",
+    "trim_error": "v(trim_error)", "trim_mode": "v(xcolumn.trim_mode)", "sink": "i(vsink_meter)",
+    "i_bias": "i(vbias_meter)", "i_buffer": "i(vbuffer_meter)", "sink_gate": "v(xcolumn.xsink.gate)",
 }
 
 SETTLE_BAND = 0.25e-3
@@ -24,6 +24,10 @@ VBIAS_BAND = 0.3e-3
 HOLD_READ = 7.4 * t.US
 PD_AFTER_RESET = 7.35 * t.US
 STRESS_LIMIT = 3.3
+SINK_WINDOW = (2.5 * t.US, 2.95 * t.US)
+TRIM_WINDOW = (1.0 * t.US, 0.2 * t.US)
+# the bias's thirty fixed dac units; the code adds to them
+FIXED_UNITS = 30
 
 
 class MeasureError(Exception):
@@ -119,6 +123,29 @@ def code_at(waves, when):
     return sum(1 << bit for bit, high in enumerate(bits) if high)
 
 
+def sink_in_read(waves, start):
+    """Mean sink current late in the signal sample of the row at start, when the line has settled."""
+    return mean_over(waves, waves["sink"], start + SINK_WINDOW[0], start + SINK_WINDOW[1])
+
+
+def trim_current(waves, code):
+    """Sink current that the trim compared, at the period whose trial code is the code found.
+
+    During the trim the sink's return also carries the half step twice (its bias stack and the
+    mirror that takes it from test_sense), together one dac unit, which is taken off as the
+    sink current over its units. The result is the current the sink drew with its drain held
+    by the trim cascode, and the line's level then.
+    """
+    for index in range(t.TRIM_CLOCK_COUNT):
+        strobe = t.TRIM_CLOCK_FIRST + (index + 0.5) * t.TRIM_CLOCK_PERIOD
+        probe = strobe - TRIM_WINDOW[1]
+        trimming = at(waves, "trim_mode", probe) > at(waves, "vdd_core", probe) / 2
+        if trimming and code_at(waves, probe) == code:
+            total = mean_over(waves, waves["sink"], strobe - TRIM_WINDOW[0], probe)
+            return total * (FIXED_UNITS + code) / (FIXED_UNITS + code + 1), at(waves, "col", probe)
+    raise MeasureError(f"no trim period compared code {code} with the trim path on")
+
+
 def read(waves, start):
     """Readout time, vbias settling, held differential output and photodiode drop of the row at start."""
     level = at(waves, "vdd", start + t.SHS_FALL) / 2
@@ -206,11 +233,18 @@ def measure(waves):
     points, dark = transfer(read_rows, reads)
     gain, swing, reached = gain_and_swing(points)
 
-    dark_start = [start for start, exposure, _ in read_rows if exposure == t.DARK_MV][-1]
-    mid_start = [start for start, exposure, _ in read_rows if exposure == t.MID_MV][-1]
+    last_start = {exposure: start for start, exposure, _ in read_rows}
+    dark_start = last_start[t.DARK_MV]
+    mid_start = last_start[t.MID_MV]
+    linear = [exposure for _, signal, exposure in points if signal <= swing]
+    bright_start = last_start[max(linear)]
+    code = code_at(waves, t.CODE_CAPTURE)
+    trim_ua, trim_line = trim_current(waves, code)
+    mid_ua = sink_in_read(waves, mid_start)
     idle = max(max(abs(value) for value in waves["sink"][window(waves, start + 8.5 * t.US, start + 9.9 * t.US)])
                for start, _, _ in rows)
-    supply_power = waves["vdd"] * waves["i_vdd"] + waves["vdd_core"] * waves["i_core"]
+    supply_power = (waves["vdd"] * (waves["i_vdd"] + waves["i_bias"] + waves["i_buffer"])
+                    + waves["vdd_core"] * waves["i_core"])
     power = mean_over(waves, supply_power, mid_start, mid_start + t.ROW)
     peak, above = stress(waves, rows[0][0], rows[-1][0] + t.ROW)
 
@@ -219,10 +253,20 @@ def measure(waves):
         "swing_v": swing,
         "swing_knee_reached": int(reached),
         "gain": gain,
-        "bias_ua": mean_over(waves, waves["sink"], dark_start + 2.5 * t.US, dark_start + 2.95 * t.US) / t.US,
+        "bias_ua": sink_in_read(waves, dark_start) / t.US,
+        "bias_mid_ua": mid_ua / t.US,
+        "bias_bright_ua": sink_in_read(waves, bright_start) / t.US,
+        "trim_ua": trim_ua / t.US,
+        "trim_read_pct": 100.0 * (mid_ua / trim_ua - 1),
+        "line_trim_v": trim_line,
+        "line_dark_v": at(waves, "col", dark_start + t.SHS_FALL),
+        "line_mid_v": at(waves, "col", mid_start + t.SHS_FALL),
+        "line_bright_v": at(waves, "col", bright_start + t.SHS_FALL),
+        "bias_supply_ua": mean_over(waves, waves["i_bias"], mid_start, mid_start + t.ROW) / t.US,
+        "buffer_ua": mean_over(waves, waves["i_buffer"], mid_start, mid_start + t.ROW) / 2 / t.US,
         "idle_na": idle * 1e9,
         "power_uw": power * 1e6,
-        "code": code_at(waves, t.CODE_CAPTURE),
+        "code": code,
         "trim_error": int(at(waves, "trim_error", t.CODE_CAPTURE) > at(waves, "vdd_core", t.CODE_CAPTURE) / 2),
         "lag_pct": lag(read_rows, reads, dark),
         "vbias_settle_us": max(result["vbias_settle"] for result in reads) / t.US,
@@ -231,8 +275,7 @@ def measure(waves):
         "dark_signal_v": dark["difference"],
         "bright_signal_v": points[-1][1],
         "stored_code": code_at(waves, t.STORED_READ),
-        "stored_bias_ua": mean_over(waves, waves["sink"], t.STORED_READ + 2.5 * t.US,
-                                    t.STORED_READ + 2.95 * t.US) / t.US,
+        "stored_bias_ua": sink_in_read(waves, t.STORED_READ) / t.US,
     }
 
 

@@ -12,8 +12,9 @@ xpd pd 0 cap_cmim w=3.65u l=3.65u
 xwire col 0 cparasitic c=2p
 xrows col 0 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=255 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
-* sink, bias and sampler
-xsink col vbias sel trim_mode test_sense ihalf vdd 0 sink
+* sink, returning through a meter so its current reads on any netlist
+xsink col vbias sel trim_mode test_sense ihalf vdd sink_return sink
+vsink_meter sink_return 0 0
 xbias vdd 0 code4 code3 code2 code1 code0 check_high range1 range0 vbias ihalf ibuf bias
 xsamp col shs shr out_signal out_reset ibuf vdd 0 sampler
 xload_s out_signal 0 cap_cmim w=25.82u l=25.82u
@@ -42,10 +43,18 @@ rrst rst 0 2k
 
 btemp tempnode 0 v=temper
 
+* the operating point starts from the running bias, not the zero-current one
+.nodeset v(xbias.gate_n)=0.55 v(xbias.gate_p)={vdd-0.9} v(xbias.start)={vdd}
+
+* In the signal sample hold_r hangs on an off switch, and the operating point does not converge
+* without a DC path. A 1e12 ohm shunt on every node gives one, and moved no figure of this bench
+* by more than 0.03% at typical.
+.options rshunt=1e12
+
 .control
 op
 echo "dark level: pd $&v(pd) V, line $&v(col) V"
-let isink = @n.xsink.xsink.nsg13_hv_nmos[ids]*1e6
+let isink = i(vsink_meter)*1e6
 let kt = 1.380649e-23*(v(tempnode) + 273.15)
 set isink = "$&isink"
 set kt = "$&kt"

@@ -7,8 +7,9 @@ xpd pd 0 cap_cmim w=3.65u l=3.65u
 xwire col 0 cparasitic c=2p
 xrows col 0 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=255 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
-* sink, bias and sampler
-xsink col vbias sel trim_mode test_sense ihalf vdd 0 sink
+* sink, returning through a meter so its current reads on any netlist
+xsink col vbias sel trim_mode test_sense ihalf vdd sink_return sink
+vsink_meter sink_return 0 0
 xbias vdd 0 code4 code3 code2 code1 code0 check_high range1 range0 vbias ihalf ibuf bias
 xsamp col shs shr out_signal out_reset ibuf vdd 0 sampler
 xload_s out_signal 0 cap_cmim w=25.82u l=25.82u
@@ -41,10 +42,10 @@ rrst rst_src rst 2k
 vshr shr_src 0 pwl(0 0 16.2u 0 16.205u {vdd} 19.2u {vdd} 19.205u 0 26.2u 0 26.205u {vdd} 29.2u {vdd} 29.205u 0)
 rshr shr_src shr 2k
 
-.save v(out_signal) v(out_reset) v(col) @n.xsink.xsink.nsg13_hv_nmos[ids]
+.save v(out_signal) v(out_reset) v(col) i(vsink_meter)
 .control
 tran 5n 31u
-meas tran isink find @n.xsink.xsink.nsg13_hv_nmos[ids] at=24.9u
+meas tran isink find i(vsink_meter) at=24.9u
 meas tran vs find v(out_signal) at=30.9u
 meas tran vr find v(out_reset) at=30.9u
 let offset = (vr - vs)*1000

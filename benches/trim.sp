@@ -1,4 +1,4 @@
-trim bench: the tester's sequence, the code and test_sense after each trim_clk period
+trim bench: the tester's sequence, the code and test_sense after each trim_clk period, then a dark read
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/column.sp
 .include $ROOT/benches/column_stimulus.inc
@@ -6,11 +6,15 @@ trim bench: the tester's sequence, the code and test_sense after each trim_clk p
 
 .model trim_logic d_cosim simulation="$ROOT/build/cosim/trim_search.so"
 
-* no reads during the trim
-rsel sel 0 1k
-rshs shs 0 1k
-rrst rst 0 1k
-rshr shr 0 1k
+* row clocks, 1 kohm drivers; the first rows read after the trim
+esel sel_drive 0 sel_n 0 {vdd}
+rsel sel_drive sel 1k
+eshs shs_drive 0 shs_n 0 {vdd}
+rshs shs_drive shs 1k
+erst rst_drive 0 rst_n 0 {vdd}
+rrst rst_drive rst 1k
+eshr shr_drive 0 shr_n 0 {vdd}
+rshr shr_drive shr 1k
 
 * no stored code
 rselect code_select 0 2k
@@ -22,13 +26,13 @@ rcode0 code_in0 0 10k
 
 .control
 save time v(test_sense) v(vdd_core) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error)
-+ v(xcolumn.trim_mode) v(xcolumn.decision)
-tran 20n 201u
++ v(xcolumn.trim_mode) v(xcolumn.decision) i(vsink_meter)
+tran 20n 246u
 
 * code just before each rising edge of trim_clk, test_sense just before each strobe
 let period = 25e-6
 let step = 1
-repeat 7
+repeat 8
   let sample = (step + 1) * period - 0.5e-6
   let before_strobe = (step + 0.5) * period - 0.2e-6
   let after_strobe = (step + 0.5) * period + 2e-6
@@ -48,17 +52,23 @@ repeat 7
   let step = step + 1
 end
 
-meas tran core find v(vdd_core) at=190u
-meas tran bit4 find v(code4) at=190u
-meas tran bit3 find v(code3) at=190u
-meas tran bit2 find v(code2) at=190u
-meas tran bit1 find v(code1) at=190u
-meas tran bit0 find v(code0) at=190u
-meas tran error find v(trim_error) at=190u
+* code and error once the tester has let trim_start fall
+meas tran core find v(vdd_core) at=215u
+meas tran bit4 find v(code4) at=215u
+meas tran bit3 find v(code3) at=215u
+meas tran bit2 find v(code2) at=215u
+meas tran bit1 find v(code1) at=215u
+meas tran bit0 find v(code0) at=215u
+meas tran error find v(trim_error) at=215u
 let half = core / 2
 let code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
 let failed = error gt half
 echo "trimmed_code = $&code"
 echo "trim_error = $&failed"
+
+* sink current in the second row's read at the found code, dark pixel, sel high and the gate pulse long over
+meas tran sink avg i(vsink_meter) from=237.5u to=237.95u
+let bias_ua = sink * 1e6
+echo "bias_ua = $&bias_ua"
 .endc
 .end

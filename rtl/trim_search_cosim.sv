@@ -4,10 +4,10 @@
 // vector and one output vector. The first node of each bracketed list in the A-device is
 // the vector's MSB:
 //   inputs  [9:0]  reset_n trim_start trim_clk decision code_select code_in[4] .. code_in[0]
-//   outputs [7:0]  code[4] .. code[0] trim_mode strobe trim_error
+//   outputs [8:0]  code[4] .. code[0] trim_mode strobe check_high trim_error
 module trim_search_cosim (
     input  logic [9:0] inputs,
-    output logic [7:0] outputs
+    output logic [8:0] outputs
 );
 
   trim_search logic_core (
@@ -17,9 +17,10 @@ module trim_search_cosim (
       .decision   (inputs[6]),
       .code_select(inputs[5]),
       .code_in    (inputs[4:0]),
-      .code       (outputs[7:3]),
-      .trim_mode  (outputs[2]),
-      .strobe     (outputs[1]),
+      .code       (outputs[8:4]),
+      .trim_mode  (outputs[3]),
+      .strobe     (outputs[2]),
+      .check_high (outputs[1]),
       .trim_error (outputs[0])
   );
 

@@ -2,7 +2,7 @@
 
 * strobe complement: tail switch and reset switches
 xstbn strobe_b strobe vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xstbp strobe_b strobe vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xstbp strobe_b strobe vdd vdd sg13_hv_pmos w=2.5u l=0.5u ng=1 as=1.5p ad=1.5p ps=6.2u pd=6.2u ; l=0.5u for vdd across the oxide, w kept in ratio
 
 * Tail, long and narrow. A small current keeps the input pair near weak inversion, so the
 * tail node moves little at the strobe and kicks the 250 kohm sense pin little.
@@ -26,24 +26,24 @@ xrst4 out_n strobe_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.6p ad=0.6p ps=3.
 
 * inverters give both regenerative nodes the same load whatever the held state
 xbufpn out_p_b out_p vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xbufpp out_p_b out_p vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xbufpp out_p_b out_p vdd vdd sg13_hv_pmos w=1.25u l=0.5u ng=1 as=0.75p ad=0.75p ps=3.7u pd=3.7u
 xbufnn out_n_b out_n vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xbufnp out_n_b out_n vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xbufnp out_n_b out_n vdd vdd sg13_hv_pmos w=1.25u l=0.5u ng=1 as=0.75p ad=0.75p ps=3.7u pd=3.7u
 
 * nand latch holds the decision while both inverters sit high in reset
-xsetp1 held out_n_b vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xsetp2 held held_b vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsetp1 held out_n_b vdd vdd sg13_hv_pmos w=1.25u l=0.5u ng=1 as=0.75p ad=0.75p ps=3.7u pd=3.7u
+xsetp2 held held_b vdd vdd sg13_hv_pmos w=1.25u l=0.5u ng=1 as=0.75p ad=0.75p ps=3.7u pd=3.7u
 xsetn1 held out_n_b set_mid vss sg13_hv_nmos w=2u l=0.6u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xsetn2 set_mid held_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
-xclrp1 held_b out_p_b vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xclrp2 held_b held vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xclrp1 held_b out_p_b vdd vdd sg13_hv_pmos w=1.25u l=0.5u ng=1 as=0.75p ad=0.75p ps=3.7u pd=3.7u
+xclrp2 held_b held vdd vdd sg13_hv_pmos w=1.25u l=0.5u ng=1 as=0.75p ad=0.75p ps=3.7u pd=3.7u
 xclrn1 held_b out_p_b clr_mid vss sg13_hv_nmos w=2u l=0.6u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xclrn2 clr_mid held vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
 * Shift down to vdd_core. The hv pmos has its source at vdd_core, so a vdd-level gate
 * turns it off with no static current.
 xdownn decision_b held vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xdownp decision_b held vdd_core vdd_core sg13_hv_pmos w=4u l=0.4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xdownp decision_b held vdd_core vdd_core sg13_hv_pmos w=5u l=0.5u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
 xoutn decision decision_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xoutp decision decision_b vdd_core vdd_core sg13_lv_pmos w=1u l=0.13u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
 

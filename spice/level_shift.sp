@@ -14,6 +14,6 @@ xholdb node_b node_a vdd vdd sg13_hv_pmos w=0.5u l=1.5u ng=1 as=0.3p ad=0.3p ps=
 
 * output inverter at vdd
 xoutn out node_a vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xoutp out node_a vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xoutp out node_a vdd vdd sg13_hv_pmos w=2.5u l=0.5u ng=1 as=1.5p ad=1.5p ps=6.2u pd=6.2u ; l=0.5u for vdd across the oxide
 
 .ends

@@ -26,15 +26,34 @@ def held_line(pd):
     return 1.2 - GAIN * KNEE - GAIN / 2 * (drop - KNEE)
 
 
-def synthetic(tau_of_row=lambda index: TAU, bias=2e-6, code=19, stored_code=19, stored_bias=2.01e-6):
-    """Waveforms of an ideal column with a known readout, transfer and power."""
+TRIM_SINK = 1.96e-6
+BIAS_SUPPLY = 5e-6
+BUFFER_SUPPLY = 13e-6
+
+
+def sink_of_exposure(millivolts, bias):
+    """Sink current in a read, rising 0.1 nA for each millivolt of exposure."""
+    return bias + 0.1e-9 * (millivolts or 0)
+
+
+def synthetic(tau_of_row=lambda index: TAU, bias=2e-6, code=19, stored_code=19, stored_bias=2.01e-6,
+              trim_path=True):
+    """Waveforms of an ideal column with a known readout, transfer, trim and power."""
     time = np.arange(0.0, t.STOP + 1e-9, 5e-9)
     waves = {key: np.zeros_like(time) for key in post.SIGNALS}
     waves["time"] = time
     waves["vdd"][:] = 3.3
     waves["vdd_core"][:] = 1.2
     waves["i_vdd"][:] = 10e-6
+    waves["i_bias"][:] = BIAS_SUPPLY
+    waves["i_buffer"][:] = BUFFER_SUPPLY
     waves["i_core"][:] = 1e-6
+    # the trim's return carries one dac unit more than the sink
+    trimming = (time >= t.TRIM_CLOCK_FIRST) & (time < t.TRIM_END)
+    if trim_path:
+        waves["trim_mode"][trimming] = 1.2
+    waves["sink"][trimming] = TRIM_SINK * (post.FIXED_UNITS + code + 1) / (post.FIXED_UNITS + code)
+    waves["col"][trimming] = 1.1
     starts = [start for start, _, _ in t.read_rows()] + [t.STORED_READ]
     for bit in range(5):
         waves[f"code{bit}"] = np.where(time < t.POWER_DOWN, 1.2 * ((code >> bit) & 1), 1.2 * ((stored_code >> bit) & 1))
@@ -66,7 +85,8 @@ def synthetic(tau_of_row=lambda index: TAU, bias=2e-6, code=19, stored_code=19, 
         ramp = np.clip((local[after] - t.EXPOSE_START) / (t.EXPOSE_END - t.EXPOSE_START), 0, 1)
         waves["pd"][after] = RESET_PD - drop * ramp
         pd_level = RESET_PD - drop
-        current = bias if start != t.STORED_READ else stored_bias
+        exposure = t.read_rows()[index][1] if index < len(t.read_rows()) else None
+        current = sink_of_exposure(exposure, bias) if start != t.STORED_READ else stored_bias
         waves["sink"][in_row & (local < t.SEL_FALL)] = current
     waves["pd"][time >= starts[-1] + t.ROW] = pd_level
     return waves
@@ -105,11 +125,36 @@ def test_gain_and_swing_of_known_knee(figures):
 
 def test_bias_power_and_code(figures):
     assert figures["bias_ua"] == pytest.approx(2.0, rel=1e-3)
-    assert figures["power_uw"] == pytest.approx(3.3 * 10 + 1.2 * 1, rel=1e-3)
+    assert figures["power_uw"] == pytest.approx(3.3 * (10 + 5 + 13) + 1.2 * 1, rel=1e-3)
+    assert figures["bias_supply_ua"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["buffer_ua"] == pytest.approx(6.5, rel=1e-3)
     assert figures["code"] == 19
     assert figures["stored_code"] == 19
     assert figures["stored_bias_ua"] == pytest.approx(2.01, rel=1e-3)
     assert figures["idle_na"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sink_across_the_swing(figures):
+    # 600 mV is the brightest exposure below the 0.58 V knee of the synthetic transfer
+    assert figures["bias_mid_ua"] == pytest.approx(2.02, rel=1e-4)
+    assert figures["bias_bright_ua"] == pytest.approx(2.06, rel=1e-4)
+    assert figures["line_mid_v"] == pytest.approx(held_line(RESET_PD - 0.2), rel=1e-3)
+
+
+def test_trim_current_and_its_difference_from_the_read(figures):
+    assert figures["trim_ua"] == pytest.approx(1.96, rel=1e-4)
+    assert figures["trim_read_pct"] == pytest.approx(100 * (2.02 / 1.96 - 1), rel=1e-3)
+    assert figures["line_trim_v"] == pytest.approx(1.1, rel=1e-6)
+
+
+def test_trim_read_difference_changes_sign():
+    high_trim = post.measure(synthetic(bias=1.9e-6))
+    assert high_trim["trim_read_pct"] == pytest.approx(100 * (1.92 / 1.96 - 1), rel=1e-3)
+
+
+def test_trim_without_its_path_fails():
+    with pytest.raises(post.MeasureError):
+        post.measure(synthetic(trim_path=False))
 
 
 def test_no_lag_in_ideal_pixel(figures):
