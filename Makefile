@@ -4,7 +4,7 @@ CONFIG := signoff/butcolumn.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all cosim stimulus check test column trim clean
+.PHONY: all cosim stimulus check test column trim kit-rules clean
 
 all: cosim stimulus
 
@@ -39,6 +39,10 @@ column: all
 trim: all
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
 	grep -E '^(period|trimmed_code =|trim_error =)' build/signoff/butcolumn.sim.trim/spec/trim/$(CORNER)/run.log
+
+# python3 imports klayout.db on this machine, so $(PYTHON) runs the kit rules too
+kit-rules:
+	$(PYTHON) layout/kit_rules.py build/gds/pixel.gds build/gds/sink.gds build/gds/sampler.gds
 
 clean:
 	rm -rf build

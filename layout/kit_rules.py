@@ -192,7 +192,7 @@ def check(path, layers):
         cell = Cell(path, layers)
     except RuleError as error:
         print(f"{name} error: {error}")
-        return ["file"]
+        return ["error"]
 
     failed = []
     try:
