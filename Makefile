@@ -4,7 +4,7 @@ CONFIG := signoff/butcolumn.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all cosim stimulus check test column trim kit-rules clean
+.PHONY: all cosim stimulus check test column trim trim-ends kit-rules clean
 
 all: cosim stimulus
 
@@ -38,9 +38,20 @@ column: all
 
 trim: all
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
-	grep -E '^(period|trimmed_code =|trim_error =)' build/signoff/butcolumn.sim.trim/spec/trim/$(CORNER)/run.log
+	grep -E '^(period|trimmed_code =|trim_error =|bias_ua =)' build/signoff/butcolumn.sim.trim/spec/trim/$(CORNER)/run.log
 
-# python3 imports klayout.db on this machine, so $(PYTHON) runs the kit rules too
+# Tester resistors that put the code nearest the target at 0, one step below 0, 31 and one step
+# above 31 at typical: the first and third end clean, the others raise trim_error.
+TRIM_END_RESISTORS := 348k 362k 171k 168k
+
+trim-ends: all
+	for resistor in $(TRIM_END_RESISTORS); do \
+		signoff sim $(CONFIG) trim --corner typical --samples 0 --at tester_r=$$resistor \
+			--out build/signoff/trim_$$resistor > /dev/null || exit 1; \
+		echo "tester $$resistor:"; \
+		grep -E '^(period|trimmed_code =|trim_error =)' build/signoff/trim_$$resistor/spec/trim/*/run.log || exit 1; \
+	done
+
 kit-rules:
 	$(PYTHON) layout/kit_rules.py build/gds/pixel.gds build/gds/sink.gds build/gds/sampler.gds
 

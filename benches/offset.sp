@@ -1,4 +1,8 @@
 dark offset after sampling at the default code
+.include $ROOT/spice/pixel.sp
+.include $ROOT/spice/sink.sp
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/sampler.sp
 vsup vdd 0 pwl(0 0 5u {vdd})
 
 * pixel and bit line
