@@ -3,8 +3,12 @@ COSIM_SOURCES := rtl/trim_search_cosim.sv rtl/trim_search.sv
 CONFIG := signoff/butcolumn.toml
 CORNER ?= typical
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS_DIR := build/gds
+DRAWN := pixel sink
 
-.PHONY: all cosim stimulus check test column trim clean
+.PHONY: all cosim stimulus check test column trim layout layout-png clean
 
 all: cosim stimulus
 
@@ -39,6 +43,17 @@ column: all
 trim: all
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
 	grep -E '^(period|trimmed_code =|trim_error =)' build/signoff/butcolumn.sim.trim/spec/trim/$(CORNER)/run.log
+
+# one run of the script draws every cell
+layout: $(DRAWN:%=$(GDS_DIR)/%.gds)
+
+$(DRAWN:%=$(GDS_DIR)/%.gds) &: layout/draw.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) GDS_DIR=$(GDS_DIR) klayout -zz -r layout/draw.py
+
+layout-png: $(DRAWN:%=doc/%.png)
+
+doc/%.png: $(GDS_DIR)/%.gds doc/plot_layout.py
+	GDS_DIR=$(GDS_DIR) $(PYTHON_EXE) doc/plot_layout.py $*
 
 clean:
 	rm -rf build
