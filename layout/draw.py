@@ -104,6 +104,7 @@ class Channel:
 
     def __init__(self, bottom, rows, pitch=0.6, width=0.3):
         self.width = width
+        self.bottom = bottom
         self.y = {}
         for index, row in enumerate(rows):
             for net in row.split():
@@ -306,10 +307,10 @@ SINK_PMOS = [
     ("xcopy_out", "pmosHV", nmos("8u", "8u"), "vdd test_sense", "copy"),
 ]
 
-# tracks from the NMOS side up
+# tracks from the NMOS side up, nets on one track left to right
 SINK_TRACKS = [
-    "stack nor_mid", "half", "vbias", "col", "gate", "casc", "copy", "test_sense",
-    "trimb", "trim_mode", "pulseb", "pulse", "sel", "selb", "delay", "ihalf",
+    "vbias trimb stack", "sel pulseb half", "col", "nor_mid gate", "pulse casc", "ihalf copy",
+    "test_sense", "trim_mode", "selb", "delay",
 ]
 
 
@@ -349,15 +350,15 @@ def draw_sink(layout):
     sheet.wire("Metal1", 0.3, (upper.center().x, upper.center().y), (jog, upper.center().y))
     drop(sheet, channel, "delay", jog, upper.center().y)
 
-    # delay capacitor right of the resistor, top plate on delay, bottom plate to the vss rail
-    capacitor = sheet.place("cmim", {"w": "25.82u", "l": "25.82u"}, jog + 3.0, channel.top + 3.0)
+    # delay capacitor right of the resistor, over the channel, top plate on delay, bottom plate to the vss rail
+    capacitor = sheet.place("cmim", {"w": "25.82u", "l": "25.82u"}, jog + 2.4, channel.bottom + 0.6)
     plate = capacitor.box
-    top_x, top_y = plate.left + 3.0, plate.bottom - 1.5
-    sheet.rect("TopMetal1", top_x - 0.82, top_y, top_x + 0.82, plate.bottom + 2.0)
+    top_x, top_y = plate.left - 1.0, plate.bottom + 2.0
+    sheet.rect("TopMetal1", top_x - 0.82, top_y - 0.82, plate.left + 1.5, top_y + 0.82)
     sheet.via("Metal3", "TopMetal1", top_x, top_y)
     drop(sheet, channel, "delay", top_x, top_y, bottom="Metal3")
-    bottom_x, bottom_y = min(plate.right, vss_tap.active.right) - 3.0, plate.bottom - 1.5
-    sheet.rect("Metal5", bottom_x - 0.31, bottom_y, bottom_x + 0.31, plate.bottom + 0.3)
+    # the via to the bottom plate sits in the plate's margin, clear of the MIM
+    bottom_x, bottom_y = min(plate.right, vss_tap.active.right) - 3.0, plate.bottom + 0.3
     sheet.via("Metal3", "Metal5", bottom_x, bottom_y)
     sheet.wire("Metal3", 0.3, (bottom_x, bottom_y), (bottom_x, vss_y))
     sheet.via("Metal1", "Metal3", bottom_x, vss_y)
