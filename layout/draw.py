@@ -25,14 +25,13 @@ class Device:
         self.trans = trans
         self.strips = self._boxes(sheet, "Metal1")
         self.gates = self._boxes(sheet, "GatPoly")
-        self.active = self._boxes(sheet, "Activ")[0] if self._boxes(sheet, "Activ") else None
+        active = self._boxes(sheet, "Activ")
+        self.active = max(active, key=lambda box: box.area()) if active else None
         self.box = trans * cell.dbbox()
 
     def _boxes(self, sheet, layer):
         index = sheet.layer(layer)
         boxes = [self.trans * shape.dbox for shape in self.cell.shapes(index).each() if shape.is_box()]
-        if layer == "Activ":
-            return sorted(boxes, key=lambda box: -box.area())
         return sorted(boxes, key=lambda box: (box.left, box.bottom))
 
 
@@ -79,7 +78,8 @@ class Sheet:
         params = {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1}
         cell = self.layout.create_cell("via_stack", "SG13_dev", params)
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-        # a stack's inner pads are under the metal minimum area, so each gets a taller patch
+        # A stack's inner pads are under the metal minimum area, so each gets a taller patch.
+        # Metal5's pad under TopVia1 is large enough.
         if bottom in METALS:
             for layer in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
                 if layer != "Metal5":
@@ -195,10 +195,6 @@ def wire_row(sheet, channel, devices, rail, rail_y, facing):
                 drop(sheet, channel, device.gate_net, x, contact)
 
 
-def centre(box):
-    return box.center().x, box.center().y
-
-
 # pixel
 PIXEL = {
     "reset": {"w": "1u", "l": "0.6u", "ng": "1"},
@@ -272,39 +268,39 @@ def draw_pixel(layout):
 
 
 # sink
-def nmos(w, l, ng=1):
+def mos(w, l, ng=1):
     return {"w": w, "l": l, "ng": str(ng)}
 
 
 SINK_NMOS = [
-    ("xinvsel_n", "nmosHV", nmos("1u", "0.6u"), "selb vss", "sel"),
-    ("xnor_n1", "nmosHV", nmos("1u", "0.6u"), "pulse vss", "sel"),
-    ("xnor_n2", "nmosHV", nmos("1u", "0.6u"), "vss pulse", "delay"),
-    ("xinvp_n", "nmosHV", nmos("1u", "0.6u"), "vss pulseb", "pulse"),
-    ("xgate_bias", "nmosHV", nmos("1u", "0.6u"), "vbias gate", "pulseb"),
-    ("xinvtrim_n", "nmosHV", nmos("0.5u", "0.6u"), "trimb vss", "trim_mode"),
-    ("xcasc_off", "nmosHV", nmos("0.5u", "0.6u"), "vss casc", "trimb"),
-    ("xhalf_off", "nmosHV", nmos("0.5u", "0.6u"), "vss half", "trimb"),
-    ("xhalf_diode", "nmosHV", nmos("2u", "4u"), "half vss", "half"),
-    ("xhalf_out", "nmosHV", nmos("2u", "4u"), "test_sense vss", "half"),
-    ("xcasc_lower", "nmosHV", nmos("2u", "2u"), "half stack", "stack"),
-    ("xcasc_upper", "nmosHV", nmos("2u", "2u"), "stack casc", "casc"),
-    ("xcascode", "nmosHV", nmos("10u", "1u", 2), "col copy col", "casc"),
-    ("xsink", "nmosHV", nmos("20u", "8u", 4), "vss col vss col vss", "gate"),
+    ("xinvsel_n", "nmosHV", mos("1u", "0.6u"), "selb vss", "sel"),
+    ("xnor_n1", "nmosHV", mos("1u", "0.6u"), "pulse vss", "sel"),
+    ("xnor_n2", "nmosHV", mos("1u", "0.6u"), "vss pulse", "delay"),
+    ("xinvp_n", "nmosHV", mos("1u", "0.6u"), "vss pulseb", "pulse"),
+    ("xgate_bias", "nmosHV", mos("1u", "0.6u"), "vbias gate", "pulseb"),
+    ("xinvtrim_n", "nmosHV", mos("0.5u", "0.6u"), "trimb vss", "trim_mode"),
+    ("xcasc_off", "nmosHV", mos("0.5u", "0.6u"), "vss casc", "trimb"),
+    ("xhalf_off", "nmosHV", mos("0.5u", "0.6u"), "vss half", "trimb"),
+    ("xhalf_diode", "nmosHV", mos("2u", "4u"), "half vss", "half"),
+    ("xhalf_out", "nmosHV", mos("2u", "4u"), "test_sense vss", "half"),
+    ("xcasc_lower", "nmosHV", mos("2u", "2u"), "half stack", "stack"),
+    ("xcasc_upper", "nmosHV", mos("2u", "2u"), "stack casc", "casc"),
+    ("xcascode", "nmosHV", mos("10u", "1u", 2), "col copy col", "casc"),
+    ("xsink", "nmosHV", mos("20u", "8u", 4), "vss col vss col vss", "gate"),
 ]
 
 # the mirror pair sits side by side in one orientation, sources on the left
 SINK_PMOS = [
-    ("xinvsel_p", "pmosHV", nmos("2u", "0.6u"), "selb vdd", "sel"),
-    ("xnor_p1", "pmosHV", nmos("4u", "0.6u"), "vdd nor_mid", "sel"),
-    ("xnor_p2", "pmosHV", nmos("4u", "0.6u"), "nor_mid pulse", "delay"),
-    ("xinvp_p", "pmosHV", nmos("2u", "0.6u"), "pulseb vdd", "pulse"),
-    ("xgate_up", "pmosHV", nmos("2u", "0.6u"), "vdd gate", "pulseb"),
-    ("xinvtrim_p", "pmosHV", nmos("1u", "0.6u"), "trimb vdd", "trim_mode"),
-    ("xhalf_on", "pmosHV", nmos("1u", "0.6u"), "ihalf casc", "trimb"),
-    ("xcopy_off", "pmosHV", nmos("0.5u", "0.6u"), "copy vdd", "trim_mode"),
-    ("xcopy_diode", "pmosHV", nmos("8u", "8u"), "vdd copy", "copy"),
-    ("xcopy_out", "pmosHV", nmos("8u", "8u"), "vdd test_sense", "copy"),
+    ("xinvsel_p", "pmosHV", mos("2u", "0.6u"), "selb vdd", "sel"),
+    ("xnor_p1", "pmosHV", mos("4u", "0.6u"), "vdd nor_mid", "sel"),
+    ("xnor_p2", "pmosHV", mos("4u", "0.6u"), "nor_mid pulse", "delay"),
+    ("xinvp_p", "pmosHV", mos("2u", "0.6u"), "pulseb vdd", "pulse"),
+    ("xgate_up", "pmosHV", mos("2u", "0.6u"), "vdd gate", "pulseb"),
+    ("xinvtrim_p", "pmosHV", mos("1u", "0.6u"), "trimb vdd", "trim_mode"),
+    ("xhalf_on", "pmosHV", mos("1u", "0.6u"), "ihalf casc", "trimb"),
+    ("xcopy_off", "pmosHV", mos("0.5u", "0.6u"), "copy vdd", "trim_mode"),
+    ("xcopy_diode", "pmosHV", mos("8u", "8u"), "vdd copy", "copy"),
+    ("xcopy_out", "pmosHV", mos("8u", "8u"), "vdd test_sense", "copy"),
 ]
 
 # tracks from the NMOS side up, nets on one track left to right
@@ -350,14 +346,16 @@ def draw_sink(layout):
     sheet.wire("Metal1", 0.3, (upper.center().x, upper.center().y), (jog, upper.center().y))
     drop(sheet, channel, "delay", jog, upper.center().y)
 
-    # delay capacitor right of the resistor, over the channel, top plate on delay, bottom plate to the vss rail
+    # delay capacitor over the channel, top plate on delay
+    # Nothing under the plates uses Metal4 or Metal5 but the capacitor's own vias.
     capacitor = sheet.place("cmim", {"w": "25.82u", "l": "25.82u"}, jog + 2.4, channel.bottom + 0.6)
     plate = capacitor.box
     top_x, top_y = plate.left - 1.0, plate.bottom + 2.0
     sheet.rect("TopMetal1", top_x - 0.82, top_y - 0.82, plate.left + 1.5, top_y + 0.82)
     sheet.via("Metal3", "TopMetal1", top_x, top_y)
     drop(sheet, channel, "delay", top_x, top_y, bottom="Metal3")
-    # the via to the bottom plate sits in the plate's margin, clear of the MIM
+
+    # bottom plate to the vss rail, its via in the plate's margin clear of the MIM
     bottom_x, bottom_y = min(plate.right, vss_tap.active.right) - 3.0, plate.bottom + 0.3
     sheet.via("Metal3", "Metal5", bottom_x, bottom_y)
     sheet.wire("Metal3", 0.3, (bottom_x, bottom_y), (bottom_x, vss_y))
