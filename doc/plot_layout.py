@@ -19,6 +19,8 @@ def render(cell, out):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(gds, False)
+    if not os.path.exists(PROPERTIES):
+        raise SystemExit(f"missing {PROPERTIES}")
     view.load_layer_props(PROPERTIES)
     view.max_hier()
     for node in view.each_layer():

@@ -321,7 +321,7 @@ def draw_sink(layout):
     channel = Channel(max(device.active.top for device in nmos_row) + 0.95, SINK_TRACKS)
 
     # PMOS row above the channel, its n-well tied by an ntap1 rail on top
-    pmos_bottom = channel.top + 2.0
+    pmos_bottom = channel.top + 1.6
     pmos_row = row(sheet, SINK_PMOS, 0.0, pmos_bottom, 0.0)
     pmos_top = max(device.active.top for device in pmos_row)
     pmos_right = pmos_row[-1].active.right + 0.62
@@ -339,7 +339,7 @@ def draw_sink(layout):
     wire_row(sheet, channel, pmos_row, "vdd", vdd_y, "down")
 
     # delay resistor above the n-well, turned so both ends face right
-    resistor = sheet.place("rppd", {"w": "0.5u", "l": "47u", "b": "15"}, -0.6, well.top + 1.5, 90, corner=True)
+    resistor = sheet.place("rppd", {"w": "0.5u", "l": "47u", "b": "15"}, -0.6, well.top + 0.6, 90, corner=True)
     lower, upper = resistor.strips
     drop(sheet, channel, "selb", lower.center().x, lower.center().y)
     jog = upper.right + 0.8
