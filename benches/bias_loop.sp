@@ -25,7 +25,7 @@ iinject_p 0 xbias.gate_p dc 0 ac 0
 * sink idle, its drain held at a read level through a meter
 rsel sel 0 5k
 rtrim trim_mode 0 5k
-xsink col vbias sel trim_mode test_sense ihalf vdd 0 sink
+xsink col vbias sel trim_mode test_sense ihalf vdd 0 0 sink
 rread col read 1k
 vread read 0 0.6
 rtester test_sense 0 250k

@@ -29,7 +29,7 @@ xbias vdd 0 code4 code3 code2 code1 code0 check_high range1 range0 vbias ihalf i
 * sink idle, its drain held through a meter at 1.1 V, inside the 0.9 to 1.35 V that the trim cascode holds
 rsel sel 0 5k
 rtrim trim_mode 0 5k
-xsink col vbias sel trim_mode test_sense ihalf vdd 0 sink
+xsink col vbias sel trim_mode test_sense ihalf vdd 0 0 sink
 rread col read 1k
 vread read 0 1.1
 rtester test_sense 0 250k

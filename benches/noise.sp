@@ -13,7 +13,7 @@ xwire col 0 cparasitic c=2p
 xrows col 0 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=255 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
 * sink, returning through a meter so its current reads on any netlist
-xsink col vbias sel trim_mode test_sense ihalf vdd sink_return sink
+xsink col vbias sel trim_mode test_sense ihalf vdd 0 sink_return sink
 vsink_meter sink_return 0 0
 xbias vdd 0 code4 code3 code2 code1 code0 check_high range1 range0 vbias ihalf ibuf bias
 xsamp col shs shr out_signal out_reset ibuf vdd 0 sampler

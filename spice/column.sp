@@ -9,9 +9,9 @@ xrows vdd vss col vss sg13_hv_nmos w=2u l=0.6u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5
 xwire_col col vss cparasitic c=2p
 
 * read path
-* The sink returns on vss_sink and the bias and buffers take vdd_bias and vdd_buffer, so each
-* block's current can be measured at its own pin. All three are tied at the chip's supply pads.
-xsink col vbias sel trim_mode_hv test_sense ihalf vdd vss_sink sink
+* The sink device returns on vss_sink and the bias and buffers take vdd_bias and vdd_buffer, so
+* each one's current can be measured at its own pin. All three are tied at the chip's supply pads.
+xsink col vbias sel trim_mode_hv test_sense ihalf vdd vss vss_sink sink
 xsampler col shs shr out_signal out_reset ibuf vdd_buffer vss sampler
 
 * bias and trim

@@ -1,7 +1,8 @@
-.subckt sink col vbias sel trim_mode test_sense ihalf vdd vss
+.subckt sink col vbias sel trim_mode test_sense ihalf vdd vss source
 
-* sink
-xsink col gate vss vss sg13_hv_nmos w=20u l=8u ng=4 as=9p ad=6p ps=33.6u pd=22.4u ; 160 um2, saturated above about 0.15 V at 2 uA, l for output resistance
+* The sink's source has its own pin, so the sink current can be told from the one-shot's, whose
+* delay capacitor charges from vdd into vss after every row.
+xsink col gate source vss sg13_hv_nmos w=20u l=8u ng=4 as=9p ad=6p ps=33.6u pd=22.4u ; 160 um2, saturated above about 0.15 V at 2 uA, l for output resistance
 
 * one-shot from sel falling
 * The pulse lasts until the rc node crosses the nor threshold, 0.22 to 0.34 us over the corners.
