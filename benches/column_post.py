@@ -26,8 +26,6 @@ PD_AFTER_RESET = 7.35 * t.US
 STRESS_LIMIT = 3.3
 SINK_WINDOW = (2.5 * t.US, 2.95 * t.US)
 TRIM_WINDOW = (1.0 * t.US, 0.2 * t.US)
-# the bias's thirty fixed dac units; the code adds to them
-FIXED_UNITS = 30
 
 
 class MeasureError(Exception):
@@ -129,12 +127,10 @@ def sink_in_read(waves, start):
 
 
 def trim_current(waves, code):
-    """Sink current that the trim compared, at the period whose trial code is the code found.
+    """Sink current at the trim period whose trial code is the code found, and the line's level then.
 
-    During the trim the sink's return also carries the half step twice (its bias stack and the
-    mirror that takes it from test_sense), together one dac unit, which is taken off as the
-    sink current over its units. The result is the current the sink drew with its drain held
-    by the trim cascode, and the line's level then.
+    The line is held by the trim cascode in that period, so the current is the one that the
+    comparator judged.
     """
     for index in range(t.TRIM_CLOCK_COUNT):
         strobe = t.TRIM_CLOCK_FIRST + (index + 0.5) * t.TRIM_CLOCK_PERIOD
@@ -142,7 +138,7 @@ def trim_current(waves, code):
         trimming = at(waves, "trim_mode", probe) > at(waves, "vdd_core", probe) / 2
         if trimming and code_at(waves, probe) == code:
             total = mean_over(waves, waves["sink"], strobe - TRIM_WINDOW[0], probe)
-            return total * (FIXED_UNITS + code) / (FIXED_UNITS + code + 1), at(waves, "col", probe)
+            return total, at(waves, "col", probe)
     raise MeasureError(f"no trim period compared code {code} with the trim path on")
 
 

@@ -48,11 +48,11 @@ def synthetic(tau_of_row=lambda index: TAU, bias=2e-6, code=19, stored_code=19, 
     waves["i_bias"][:] = BIAS_SUPPLY
     waves["i_buffer"][:] = BUFFER_SUPPLY
     waves["i_core"][:] = 1e-6
-    # the trim's return carries one dac unit more than the sink
+    # trim periods, line held by the cascode
     trimming = (time >= t.TRIM_CLOCK_FIRST) & (time < t.TRIM_END)
     if trim_path:
         waves["trim_mode"][trimming] = 1.2
-    waves["sink"][trimming] = TRIM_SINK * (post.FIXED_UNITS + code + 1) / (post.FIXED_UNITS + code)
+    waves["sink"][trimming] = TRIM_SINK
     waves["col"][trimming] = 1.1
     starts = [start for start, _, _ in t.read_rows()] + [t.STORED_READ]
     for bit in range(5):
