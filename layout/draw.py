@@ -1,0 +1,325 @@
+import os
+import sys
+
+import pya
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
+    "thickgateox": (44, 0), "metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0),
+    "metal4": (50, 0), "metal5": (67, 0), "topmetal1": (126, 0), "topmetal2": (134, 0), "mim": (36, 0),
+}
+PIN_PURPOSE = 2
+TEXT_PURPOSE = 25
+OUT_DIR = os.environ.get("GDS_DIR", "build/gds")
+
+
+class Device:
+    """A placed PCell, with its strips and gates in the parent's um."""
+
+    def __init__(self, sheet, cell, trans):
+        self.cell = cell
+        self.trans = trans
+        self.strips = self._boxes(sheet, "metal1")
+        self.gates = self._boxes(sheet, "gatpoly")
+        areas = self._boxes(sheet, "activ")
+        self.active = max(areas, key=lambda box: box.area()) if areas else None
+        self.box = trans * cell.dbbox()
+
+    def _boxes(self, sheet, layer):
+        index = sheet.layer(layer)
+        boxes = [self.trans * shape.dbox for shape in self.cell.shapes(index).each() if shape.is_box()]
+        return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+
+class Sheet:
+    """One cell being drawn."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, name, purpose=None):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype if purpose is None else purpose)
+
+    def place(self, pcell, params, x, y, rotation=0, mirror=False):
+        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        if cell is None:
+            raise SystemExit(f"no PCell {pcell} in SG13_dev")
+        trans = pya.DCplxTrans(1, rotation, mirror, x, y)
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return Device(self, cell, trans)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layer(layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def wire(self, layer, width, *points):
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def via(self, bottom, top, x, y, columns=1, rows=1):
+        params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
+        cell = self.layout.create_cell("via_stack", "SG13_dev", params)
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+    def poly_contact(self, x, y, vertical=True):
+        # a lone contact's Metal1 is under the minimum area (M1.d), so it gets a longer pad
+        self.via("GatPoly", "Metal1", x, y)
+        if vertical:
+            self.rect("metal1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
+        else:
+            self.rect("metal1", x - 0.2, y - 0.13, x + 0.2, y + 0.13)
+
+    def pin(self, layer, name, x1, y1, x2, y2):
+        self.cell.shapes(self.layer(layer, PIN_PURPOSE)).insert(pya.DBox(x1, y1, x2, y2))
+        text = pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+        self.cell.shapes(self.layer(layer, TEXT_PURPOSE)).insert(text)
+
+
+def centre(box):
+    return box.center().x, box.center().y
+
+
+# pixel
+PIXEL = {
+    "reset": {"w": "1u", "l": "0.6u", "ng": "1"},
+    "follow": {"w": "6u", "l": "0.6u", "ng": "2"},
+    "select": {"w": "2u", "l": "0.6u", "ng": "1"},
+}
+
+
+def size(params, key):
+    return float(params[key].rstrip("u"))
+
+
+def draw_pixel(layout):
+    sheet = Sheet(layout, "pixel")
+
+    # follower at the origin, reset above left, select right, both top-aligned
+    follow = sheet.place("nmosHV", PIXEL["follow"], 0, 0)
+    top = size(PIXEL["follow"], "w") / int(PIXEL["follow"]["ng"])
+    reset = sheet.place("nmosHV", PIXEL["reset"], -1.6, top - size(PIXEL["reset"], "w"))
+    select = sheet.place("nmosHV", PIXEL["select"], follow.box.right - 0.06, 0)
+    tap = sheet.place("ptap1", {"w": "0.5u", "l": "3u"}, select.box.right + 0.3, -0.75)
+    tgo = follow.box + reset.box + select.box + tap.box.enlarged(0.34, 0.34)
+    sheet.rect("thickgateox", tgo.left, tgo.bottom, tgo.right, tgo.top)
+
+    # pd: follower gates joined over the top, to the reset source
+    gate_left, gate_right = follow.gates[0], follow.gates[-1]
+    sheet.rect("gatpoly", gate_left.left, gate_left.top - 0.05, gate_right.right, gate_left.top + 0.45)
+    pd_x, pd_y = follow.strips[1].center().x, gate_left.top + 0.22
+    sheet.via("GatPoly", "Metal1", pd_x, pd_y)
+    reset_source = reset.strips[-1]
+    sheet.wire("metal1", 0.26, (pd_x, pd_y), (reset_source.center().x, pd_y))
+    sheet.rect("metal1", reset_source.left, reset_source.bottom, reset_source.right, pd_y)
+    sheet.pin("metal1", "pd", pd_x - 0.5, pd_y - 0.13, pd_x - 0.2, pd_y + 0.13)
+
+    # rst: reset gate contact below its channel
+    gate = reset.gates[0]
+    rst_y = gate.bottom - 0.4
+    sheet.rect("gatpoly", gate.left, rst_y - 0.15, gate.right, gate.bottom + 0.05)
+    sheet.poly_contact(gate.center().x, rst_y, vertical=False)
+    sheet.pin("metal1", "rst", gate.center().x - 0.13, rst_y - 0.08, gate.center().x + 0.13, rst_y + 0.08)
+
+    # vdd: follower drains and reset drain on a bar below
+    bar_y = -0.6
+    drains = [follow.strips[0], follow.strips[-1], reset.strips[0]]
+    for strip in drains:
+        sheet.rect("metal1", strip.left, bar_y, strip.right, strip.top)
+    sheet.wire("metal1", 0.3, (reset.strips[0].center().x, bar_y), (follow.strips[-1].center().x, bar_y))
+    sheet.pin("metal1", "vdd", -0.3, bar_y - 0.15, 0.3, bar_y + 0.15)
+
+    # src: follower source to select drain on Metal2
+    src_y = 1.0
+    source, drain = follow.strips[1], select.strips[0]
+    sheet.via("Metal1", "Metal2", source.center().x, src_y)
+    sheet.via("Metal1", "Metal2", drain.center().x, src_y)
+    sheet.wire("metal2", 0.2, (source.center().x, src_y), (drain.center().x, src_y))
+
+    # sel: select gate contact above its channel
+    gate = select.gates[0]
+    sel_y = gate.top + 0.25
+    sheet.rect("gatpoly", gate.left, gate.top - 0.05, gate.right, sel_y + 0.15)
+    sheet.poly_contact(gate.center().x, sel_y, vertical=False)
+    sheet.pin("metal1", "sel", gate.center().x - 0.13, sel_y - 0.08, gate.center().x + 0.13, sel_y + 0.08)
+
+    # col: select source
+    col = select.strips[-1]
+    sheet.pin("metal1", "col", col.left, col.bottom, col.right, col.bottom + 0.5)
+
+    # vss: substrate tie
+    ring = tap.strips[0]
+    sheet.pin("metal1", "vss", ring.left, ring.bottom, ring.right, ring.bottom + 0.5)
+    return sheet
+
+
+# sampler
+SAMPLER = {
+    "mirror": {"w": "1.5u", "l": "6u", "ng": "1"},
+    "follow": {"w": "8u", "l": "2u", "ng": "1"},
+    "switch": {"w": "1u", "l": "0.6u", "ng": "1"},
+    "cap": {"w": "12.91u", "l": "12.91u"},
+}
+
+
+def draw_sampler(layout):
+    sheet = Sheet(layout, "sampler")
+    metal1, metal2, metal3 = "metal1", "metal2", "metal3"
+
+    def up(bottom, top, x, y):
+        sheet.via(bottom, top, x, y)
+
+    # source mirror: one row of 27, rotated so the 6 um gates run vertically
+    # The row reads D s r r s s r r s s r r s s | ref | s r r s s r r s s r r s D, so the
+    # two sources share one centroid. All gates are one poly sheet (ibuf); the dummies are
+    # tied to vdd through their own poly.
+    pitch = 2.1
+    row = {}
+    for index in range(-13, 14):
+        x = index * pitch
+        row[index] = sheet.place("pmosHV", SAMPLER["mirror"], x + 0.75, 0, rotation=90)
+    def side(index):
+        k = abs(index)
+        right = "reset" if k % 4 in (0, 1) else "signal"
+        return right if index > 0 else ("signal" if right == "reset" else "reset")
+    first, last = row[-12].active, row[12].active
+    sheet.rect("gatpoly", first.left - 0.18, 0.34, last.right + 0.18, 6.34)
+    for x in (-pitch / 2, pitch / 2):
+        sheet.via("GatPoly", "Metal1", x, 3.34)
+        sheet.rect(metal1, x - 0.08, 3.2, x + 0.08, 7.3)
+    sheet.rect(metal1, -pitch / 2 - 0.08, 7.0, pitch / 2 + 0.08, 7.3)
+    sheet.rect(metal1, -0.3, 6.45, 0.3, 7.3)
+    sheet.pin(metal1, "ibuf", -0.3, 7.0, 0.3, 7.3)
+
+    # drains to the output buses, sources down to the vdd bar
+    bus = {"signal": 7.9, "reset": 8.7}
+    for index, device in row.items():
+        box = device.active
+        sheet.rect(metal1, box.left, -1.0, box.right, 0.23)
+        if index == 0 or abs(index) == 13:
+            continue
+        y = bus[side(index)]
+        sheet.rect(metal1, box.center().x - 0.15, 6.45, box.center().x + 0.15, y + 0.1)
+        up("Metal1", "Metal2", box.center().x, y)
+    for name, y in bus.items():
+        sheet.wire(metal2, 0.4, (first.left, y), (last.right, y))
+
+    # row dummies: gate, drain and source on vdd
+    for index in (-13, 13):
+        box, outward = row[index].active, 1 if index > 0 else -1
+        edge = box.right if index > 0 else box.left
+        x = edge + outward * 0.55
+        sheet.rect("gatpoly", edge - outward * 0.05, 3.0, x + outward * 0.3, 3.68)
+        sheet.via("GatPoly", "Metal1", x, 3.34)
+        sheet.rect(metal1, x - 0.15, -1.0, x + 0.15, 6.9)
+        sheet.rect(metal1, box.left if index > 0 else x, 6.45, x if index > 0 else box.right, 6.9)
+
+    # vdd bar on the well tie
+    half_row = row[13].active.right + 0.55 + 0.15
+    tap = sheet.place("ntap1", {"w": f"{2 * half_row - 1:.2f}u", "l": "1u"}, -half_row + 0.5, -1.9)
+    sheet.rect(metal1, -half_row, -1.9, half_row, -0.9)
+    sheet.rect("nwell", -half_row - 0.62, -2.52, half_row + 0.62, 7.3)
+    sheet.rect("psd", row[-13].active.left - 0.18, -0.18, row[13].active.right + 0.18, 6.86)
+    sheet.pin(metal1, "vdd", -1, -1.9, 1, -0.9)
+
+    # followers: halves on the diagonals, each in its own well tied to its source
+    # Quadrants are signal top left and bottom right, reset top right and bottom left. In each
+    # well the half's drain faces the vss plate in the middle, and a dummy with all terminals
+    # on the well's net sits on the outer side, then the well tie.
+    track = {"signal": 10.0, "reset": 10.8}
+    hold_y = 34.6
+    spine = 17.91
+    tie_x = {"signal": 8.6, "reset": 7.0}
+    quadrants = [(-1, 25.0, "signal"), (1, 25.0, "reset"), (-1, 12.5, "reset"), (1, 12.5, "signal")]
+    for sign, bottom, net in quadrants:
+        top_row = bottom > 20
+
+        def span(inner, outer):
+            return (sign * inner, sign * outer) if sign > 0 else (sign * outer, sign * inner)
+
+        half_x, dummy_x, tap_x = span(1.52, 4.2), span(4.5, 7.18), span(8.18, 9.18)
+        half = sheet.place("pmosHV", SAMPLER["follow"], half_x[0], bottom)
+        dummy = sheet.place("pmosHV", SAMPLER["follow"], dummy_x[0], bottom)
+        sheet.place("ntap1", {"w": "1u", "l": "8u"}, tap_x[0], bottom)
+        well = span(0.9, 9.8)
+        sheet.rect("nwell", well[0], bottom - (0.8 if top_row else 1.0), well[1], bottom + (9.0 if top_row else 9.2))
+
+        # tie bar on the row-gap side: tap, dummy, half's source
+        bar = (bottom - 0.75, bottom - 0.05) if top_row else (bottom + 8.25, bottom + 8.95)
+        source = half.strips[-1] if sign > 0 else half.strips[0]
+        bar_x = (min(source.left, sign * 9.1), max(source.right, sign * 9.1))
+        sheet.rect(metal1, bar_x[0], bar[0], bar_x[1], bar[1])
+        for strip in dummy.strips + [source]:
+            sheet.rect(metal1, strip.left, min(strip.bottom, bar[0]), strip.right, max(strip.top, bar[1]))
+        sheet.rect(metal1, tap_x[0] + 0.08, min(bottom, bar[0]), tap_x[1] - 0.08, max(bottom + 8, bar[1]))
+        gate = dummy.gates[0]
+        contact_y = gate.bottom - 0.35 if top_row else gate.top + 0.35
+        sheet.rect("gatpoly", gate.left, min(contact_y, gate.top) - 0.2, gate.right, max(contact_y, gate.bottom) + 0.2)
+        sheet.via("GatPoly", "Metal1", gate.center().x, contact_y)
+        riser = sign * tie_x[net]
+        sheet.via("Metal1", "Metal3", riser, (bar[0] + bar[1]) / 2, columns=2, rows=2)
+        sheet.wire(metal3, 0.3, (riser, (bar[0] + bar[1]) / 2), (riser, bus[net]))
+        up("Metal2", "Metal3", riser, bus[net])
+
+        # gate contact away from the row gap, to the hold line above or a track below
+        gate = half.gates[0]
+        hold_side = -1 if net == "signal" else 1
+        if top_row:
+            contact_y, line_y = gate.top + 0.4, hold_y
+        else:
+            contact_y, line_y = gate.bottom - 0.4, track[net]
+        sheet.rect("gatpoly", gate.left, min(contact_y, gate.top) - 0.2, gate.right, max(contact_y, gate.bottom) + 0.2)
+        sheet.via("GatPoly", "Metal1", gate.center().x, contact_y)
+        sheet.wire(metal1, 0.3, (gate.center().x, contact_y), (gate.center().x, line_y))
+        up("Metal1", "Metal2", gate.center().x, line_y)
+        sheet.wire(metal2, 0.3, (gate.center().x, line_y), (hold_side * spine, line_y))
+
+    # hold spines down the sides
+    for hold, sign in (("signal", -1), ("reset", 1)):
+        sheet.wire(metal3, 0.3, (sign * spine, track[hold]), (sign * spine, hold_y + 2))
+        for y in (track[hold], hold_y):
+            up("Metal2", "Metal3", sign * spine, y)
+
+    # vss plate between the wells, on the halves' drains
+    sheet.rect(metal1, -1.75, 12.5, 1.75, 39.5)
+
+    # sampling switches above the followers, drains to col, one substrate tie between them
+    for sign, gate_name, hold in ((-1, "shs", "signal"), (1, "shr", "reset")):
+        switch = sheet.place("nmosHV", SAMPLER["switch"], -7.0 if sign < 0 else 5.72, 35.5)
+        source, drain = (switch.strips[0], switch.strips[-1]) if sign < 0 else (switch.strips[-1], switch.strips[0])
+        sheet.rect(metal1, source.left, hold_y, source.right, source.top)
+        sheet.wire(metal1, 0.3, (source.center().x, hold_y), (source.center().x, source.bottom))
+        up("Metal1", "Metal2", source.center().x, hold_y)
+        sheet.rect(metal1, drain.center().x - 0.15, 35.8, drain.center().x + 0.15, 36.2)
+        up("Metal1", "Metal2", drain.center().x, 36.0)
+        sheet.wire(metal2, 0.3, (drain.center().x, 36.0), (0, 36.0))
+        gate = switch.gates[0]
+        sheet.rect("gatpoly", gate.left, gate.top - 0.05, gate.right, gate.top + 0.6)
+        sheet.poly_contact(gate.center().x, gate.top + 0.37, vertical=False)
+        x = gate.center().x
+        sheet.pin(metal1, gate_name, x - 0.2, gate.top + 0.24, x + 0.2, gate.top + 0.5)
+    sheet.place("ptap1", {"w": "1u", "l": "1u"}, -0.5, 35.5)
+    sheet.pin(metal2, "col", -0.5, 35.85, 0.5, 36.15)
+    sheet.pin(metal1, "vss", -1.5, 30, 1.5, 32)
+
+    # thick oxide over every device
+    sheet.rect("thickgateox", -29.6, -3.2, 29.6, 38.2)
+    sheet.pin(metal2, "out_signal", first.left, bus["signal"] - 0.2, first.left + 1, bus["signal"] + 0.2)
+    sheet.pin(metal2, "out_reset", last.right - 1, bus["reset"] - 0.2, last.right, bus["reset"] + 0.2)
+    return sheet
+
+
+def main():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    os.makedirs(OUT_DIR, exist_ok=True)
+    # library context would add a cell that Magic reads as a second top cell
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    for draw in (draw_sampler,):
+        sheet = draw(layout)
+        sheet.cell.write(os.path.join(OUT_DIR, sheet.cell.name + ".gds"), options)
+
+
+main()
