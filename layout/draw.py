@@ -277,12 +277,12 @@ def draw_sampler(layout):
 
     # hold spines down the sides
     for hold, sign in (("signal", -1), ("reset", 1)):
-        sheet.wire(metal3, 0.3, (sign * spine, track[hold]), (sign * spine, hold_y + 2))
+        sheet.wire(metal3, 0.3, (sign * spine, track[hold]), (sign * spine, hold_y + 3))
         for y in (track[hold], hold_y):
             up("Metal2", "Metal3", sign * spine, y)
 
     # vss plate between the wells, on the halves' drains
-    sheet.rect(metal1, -1.75, 12.5, 1.75, 39.5)
+    sheet.rect(metal1, -1.75, 12.5, 1.75, hold_y + 4.2)
 
     # sampling switches above the followers, drains to col, one substrate tie between them
     for sign, gate_name, hold in ((-1, "shs", "signal"), (1, "shr", "reset")):
@@ -302,6 +302,69 @@ def draw_sampler(layout):
     sheet.place("ptap1", {"w": "1u", "l": "1u"}, -0.5, 35.5)
     sheet.pin(metal2, "col", -0.5, 35.85, 0.5, 36.15)
     sheet.pin(metal1, "vss", -1.5, 30, 1.5, 32)
+
+    # sample capacitors: halves in a cross-quad, signal on one diagonal, inside a ring of dummies
+    # The dummies' plates are both tied to vss. Each hold node runs on TopMetal2 from its side's
+    # spine, one strap a row, so the two nodes see the same wiring mirrored.
+    base, gap, ring = hold_y + 5.9, 2.0, 4.0
+    size = float(SAMPLER["cap"]["w"].rstrip("u"))
+    inner = gap / 2 + size
+    outer = inner + gap + ring
+    rows = (base + ring + gap, base + ring + 2 * gap + size)
+    columns = (-inner, gap / 2)
+
+    def cap(x1, y1, x2, y2):
+        params = {"w": f"{x2 - x1:.2f}u", "l": f"{y2 - y1:.2f}u"}
+        device = sheet.place("cmim", params, x1, y1)
+        plate = device.box
+        if abs(plate.width() - (x2 - x1 + 1.2)) > 0.01:
+            raise SystemExit("cmim w is not along x")
+        return plate
+
+    def tie(x, y, plate_edge, horizontal):
+        # dummy top plate to its own bottom plate, outside the MIM
+        sheet.via("Metal5", "TopMetal1", x, y)
+        if horizontal:
+            sheet.rect("topmetal1", x, y - 0.82, plate_edge, y + 0.82)
+            sheet.rect("metal5", x, y - 0.35, plate_edge, y + 0.35)
+        else:
+            sheet.rect("topmetal1", x - 0.82, y, x + 0.82, plate_edge)
+            sheet.rect("metal5", x - 0.35, y, x + 0.35, plate_edge)
+
+    top = rows[1] + size + gap + ring
+    cap(-outer, base, outer, base + ring)
+    cap(-outer, top - ring, outer, top)
+    cap(-outer, rows[0], -inner - gap, rows[1] + size)
+    cap(inner + gap, rows[0], outer, rows[1] + size)
+    sheet.via("Metal1", "TopMetal1", 0, base - 2.0, columns=2, rows=2)
+    sheet.rect("topmetal1", -0.82, base - 2.0, 0.82, base + 1.0)
+    sheet.rect("metal5", -0.35, base - 2.0, 0.35, base)
+    tie(0, top + 2.0, top - 1.0, False)
+    middle = (rows[0] + rows[1] + size) / 2
+    tie(-outer - 2.0, middle, -outer + 1.0, True)
+    tie(outer + 2.0, middle, outer - 1.0, True)
+    quad = {(0, 1): "signal", (1, 1): "reset", (0, 0): "reset", (1, 0): "signal"}
+    for (column, row_index), net in quad.items():
+        x, y = columns[column], rows[row_index]
+        cap(x, y, x + size, y + size)
+        centre_x, centre_y = x + size / 2, y + size / 2
+
+        # bottom plates joined to the ring and the neighbours
+        sheet.rect("metal5", centre_x - 1, y - gap, centre_x + 1, y + size + gap)
+        sheet.rect("metal5", x - gap, centre_y - 1, x + size + gap, centre_y + 1)
+
+        # top plate to the spine: top row straight across, bottom row over the other side's half
+        side = -1 if net == "signal" else 1
+        if row_index == 1:
+            strap_y = centre_y
+        else:
+            strap_y = centre_y + (2.5 if net == "signal" else -2.5)
+        sheet.via("TopMetal1", "TopMetal2", centre_x, strap_y)
+        sheet.wire("topmetal2", 2.0, (centre_x, strap_y), (side * spine, strap_y))
+    for sign in (-1, 1):
+        sheet.rect("metal5", sign * spine - 1, base, sign * spine + 1, top)
+        sheet.wire("topmetal2", 2.0, (sign * spine, hold_y + 3), (sign * spine, rows[1] + size / 2))
+        sheet.via("Metal3", "TopMetal2", sign * spine, hold_y + 3, columns=2, rows=2)
 
     # thick oxide over every device
     sheet.rect("thickgateox", -29.6, -3.2, 29.6, 38.2)
