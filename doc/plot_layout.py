@@ -9,7 +9,7 @@ LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/kl
 HIDDEN = {(63, 0), (51, 0), (40, 0), (32, 0)}
 
 
-def plot(name, width=900):
+def plot(name, width=600):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

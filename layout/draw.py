@@ -165,45 +165,47 @@ SAMPLER = {
 
 def draw_sampler(layout):
     sheet = Sheet(layout, "sampler")
-    metal1, metal2, metal3 = "metal1", "metal2", "metal3"
+    devices = []
 
-    def up(bottom, top, x, y):
-        sheet.via(bottom, top, x, y)
+    def place(pcell, params, x, y, rotation=0):
+        device = sheet.place(pcell, params, x, y, rotation)
+        devices.append(device)
+        return device
 
     # source mirror: one row of 27, rotated so the 6 um gates run vertically
     # The row reads D s r r s s r r s s r r s s | ref | s r r s s r r s s r r s D, so the
-    # two sources share one centroid. All gates are one poly sheet (ibuf); the dummies are
-    # tied to vdd through their own poly.
+    # two sources share one centroid. All gates are one poly sheet (ibuf), and the dummies
+    # are tied to vdd through their own poly.
     pitch = 2.1
-    row = {}
-    for index in range(-13, 14):
-        x = index * pitch
-        row[index] = sheet.place("pmosHV", SAMPLER["mirror"], x + 0.75, 0, rotation=90)
+    row = {index: place("pmosHV", SAMPLER["mirror"], index * pitch + 0.75, 0, rotation=90) for index in range(-13, 14)}
+
     def side(index):
-        k = abs(index)
-        right = "reset" if k % 4 in (0, 1) else "signal"
+        right = "reset" if abs(index) % 4 in (0, 1) else "signal"
         return right if index > 0 else ("signal" if right == "reset" else "reset")
+
     first, last = row[-12].active, row[12].active
     sheet.rect("gatpoly", first.left - 0.18, 0.34, last.right + 0.18, 6.34)
     for x in (-pitch / 2, pitch / 2):
         sheet.via("GatPoly", "Metal1", x, 3.34)
-        sheet.rect(metal1, x - 0.08, 3.2, x + 0.08, 7.3)
-    sheet.rect(metal1, -pitch / 2 - 0.08, 7.0, pitch / 2 + 0.08, 7.3)
-    sheet.rect(metal1, -0.3, 6.45, 0.3, 7.3)
-    sheet.pin(metal1, "ibuf", -0.3, 7.0, 0.3, 7.3)
+        sheet.rect("metal1", x - 0.08, 3.2, x + 0.08, 7.3)
+    sheet.rect("metal1", -pitch / 2 - 0.08, 7.0, pitch / 2 + 0.08, 7.3)
+    sheet.rect("metal1", -0.3, 6.45, 0.3, 7.3)
+    sheet.pin("metal1", "ibuf", -0.3, 7.0, 0.3, 7.3)
 
     # drains to the output buses, sources down to the vdd bar
     bus = {"signal": 7.9, "reset": 8.7}
     for index, device in row.items():
         box = device.active
-        sheet.rect(metal1, box.left, -1.0, box.right, 0.23)
+        sheet.rect("metal1", box.left, -1.0, box.right, 0.23)
         if index == 0 or abs(index) == 13:
             continue
-        y = bus[side(index)]
-        sheet.rect(metal1, box.center().x - 0.15, 6.45, box.center().x + 0.15, y + 0.1)
-        up("Metal1", "Metal2", box.center().x, y)
-    for name, y in bus.items():
-        sheet.wire(metal2, 0.4, (first.left, y), (last.right, y))
+        x, y = box.center().x, bus[side(index)]
+        sheet.rect("metal1", x - 0.15, 6.45, x + 0.15, y + 0.1)
+        sheet.via("Metal1", "Metal2", x, y)
+    for net, y in bus.items():
+        sheet.wire("metal2", 0.4, (first.left, y), (last.right, y))
+    sheet.pin("metal2", "out_signal", first.left, bus["signal"] - 0.2, first.left + 1, bus["signal"] + 0.2)
+    sheet.pin("metal2", "out_reset", last.right - 1, bus["reset"] - 0.2, last.right, bus["reset"] + 0.2)
 
     # row dummies: gate, drain and source on vdd
     for index in (-13, 13):
@@ -212,140 +214,138 @@ def draw_sampler(layout):
         x = edge + outward * 0.55
         sheet.rect("gatpoly", edge - outward * 0.05, 3.0, x + outward * 0.3, 3.68)
         sheet.via("GatPoly", "Metal1", x, 3.34)
-        sheet.rect(metal1, x - 0.15, -1.0, x + 0.15, 6.9)
-        sheet.rect(metal1, box.left if index > 0 else x, 6.45, x if index > 0 else box.right, 6.9)
+        sheet.rect("metal1", x - 0.15, -1.0, x + 0.15, 6.9)
+        sheet.rect("metal1", min(x, edge - outward * 1.5), 6.45, max(x, edge - outward * 1.5), 6.9)
 
     # vdd bar on the well tie
-    half_row = row[13].active.right + 0.55 + 0.15
-    tap = sheet.place("ntap1", {"w": f"{2 * half_row - 1:.2f}u", "l": "1u"}, -half_row + 0.5, -1.9)
-    sheet.rect(metal1, -half_row, -1.9, half_row, -0.9)
+    half_row = row[13].active.right + 0.7
+    devices.append(sheet.place("ntap1", {"w": f"{2 * half_row - 1:.2f}u", "l": "1u"}, -half_row + 0.5, -1.9))
+    sheet.rect("metal1", -half_row, -1.9, half_row, -0.9)
     sheet.rect("nwell", -half_row - 0.62, -2.52, half_row + 0.62, 7.3)
     sheet.rect("psd", row[-13].active.left - 0.18, -0.18, row[13].active.right + 0.18, 6.86)
-    sheet.pin(metal1, "vdd", -1, -1.9, 1, -0.9)
+    sheet.pin("metal1", "vdd", -1, -1.9, 1, -0.9)
 
     # followers: halves on the diagonals, each in its own well tied to its source
-    # Quadrants are signal top left and bottom right, reset top right and bottom left. In each
-    # well the half's drain faces the vss plate in the middle, and a dummy with all terminals
-    # on the well's net sits on the outer side, then the well tie.
-    track = {"signal": 10.0, "reset": 10.8}
-    hold_y = 34.6
+    # Signal takes the top left and bottom right wells, reset the other two. In each well the
+    # half's drain faces the vss plate in the middle, and a dummy with all terminals on the
+    # well's net sits on the outer side, then the well tie.
+    track = {"signal": 11.2, "reset": 12.0}
+    lower, upper = 13.7, 26.2
+    hold_y = upper + 9.6
     spine = 17.91
-    tie_x = {"signal": 8.6, "reset": 7.0}
-    quadrants = [(-1, 25.0, "signal"), (1, 25.0, "reset"), (-1, 12.5, "reset"), (1, 12.5, "signal")]
-    for sign, bottom, net in quadrants:
-        top_row = bottom > 20
-
-        def span(inner, outer):
-            return (sign * inner, sign * outer) if sign > 0 else (sign * outer, sign * inner)
-
-        half_x, dummy_x, tap_x = span(1.52, 4.2), span(4.5, 7.18), span(8.18, 9.18)
-        half = sheet.place("pmosHV", SAMPLER["follow"], half_x[0], bottom)
-        dummy = sheet.place("pmosHV", SAMPLER["follow"], dummy_x[0], bottom)
-        sheet.place("ntap1", {"w": "1u", "l": "8u"}, tap_x[0], bottom)
-        well = span(0.9, 9.8)
+    riser_x = {"signal": 8.6, "reset": 7.0}
+    for sign, bottom, net in ((-1, upper, "signal"), (1, upper, "reset"), (-1, lower, "reset"), (1, lower, "signal")):
+        top_row = bottom == upper
+        inner = sign * 1.52 if sign > 0 else sign * 4.2
+        half = place("pmosHV", SAMPLER["follow"], inner, bottom)
+        dummy = place("pmosHV", SAMPLER["follow"], inner + sign * 2.98, bottom)
+        tap_x = sign * 8.68 - 0.5
+        devices.append(sheet.place("ntap1", {"w": "1u", "l": "8u"}, tap_x, bottom))
+        well = sorted((sign * 0.9, sign * 9.8))
         sheet.rect("nwell", well[0], bottom - (0.8 if top_row else 1.0), well[1], bottom + (9.0 if top_row else 9.2))
 
         # tie bar on the row-gap side: tap, dummy, half's source
         bar = (bottom - 0.75, bottom - 0.05) if top_row else (bottom + 8.25, bottom + 8.95)
         source = half.strips[-1] if sign > 0 else half.strips[0]
-        bar_x = (min(source.left, sign * 9.1), max(source.right, sign * 9.1))
-        sheet.rect(metal1, bar_x[0], bar[0], bar_x[1], bar[1])
+        sheet.rect("metal1", min(source.left, sign * 9.1), bar[0], max(source.right, sign * 9.1), bar[1])
         for strip in dummy.strips + [source]:
-            sheet.rect(metal1, strip.left, min(strip.bottom, bar[0]), strip.right, max(strip.top, bar[1]))
-        sheet.rect(metal1, tap_x[0] + 0.08, min(bottom, bar[0]), tap_x[1] - 0.08, max(bottom + 8, bar[1]))
+            sheet.rect("metal1", strip.left, min(strip.bottom, bar[0]), strip.right, max(strip.top, bar[1]))
+        sheet.rect("metal1", tap_x + 0.08, min(bottom, bar[0]), tap_x + 0.92, max(bottom + 8, bar[1]))
         gate = dummy.gates[0]
         contact_y = gate.bottom - 0.35 if top_row else gate.top + 0.35
         sheet.rect("gatpoly", gate.left, min(contact_y, gate.top) - 0.2, gate.right, max(contact_y, gate.bottom) + 0.2)
         sheet.via("GatPoly", "Metal1", gate.center().x, contact_y)
-        riser = sign * tie_x[net]
-        sheet.via("Metal1", "Metal3", riser, (bar[0] + bar[1]) / 2, columns=2, rows=2)
-        sheet.wire(metal3, 0.3, (riser, (bar[0] + bar[1]) / 2), (riser, bus[net]))
-        up("Metal2", "Metal3", riser, bus[net])
+        riser, bar_y = sign * riser_x[net], (bar[0] + bar[1]) / 2
+        sheet.via("Metal1", "Metal3", riser, bar_y, columns=2, rows=2)
+        sheet.wire("metal3", 0.3, (riser, bar_y), (riser, bus[net]))
+        sheet.via("Metal2", "Metal3", riser, bus[net])
 
         # gate contact away from the row gap, to the hold line above or a track below
         gate = half.gates[0]
-        hold_side = -1 if net == "signal" else 1
-        if top_row:
-            contact_y, line_y = gate.top + 0.4, hold_y
-        else:
-            contact_y, line_y = gate.bottom - 0.4, track[net]
+        x = gate.center().x
+        contact_y, line_y = (gate.top + 0.4, hold_y) if top_row else (gate.bottom - 0.4, track[net])
         sheet.rect("gatpoly", gate.left, min(contact_y, gate.top) - 0.2, gate.right, max(contact_y, gate.bottom) + 0.2)
-        sheet.via("GatPoly", "Metal1", gate.center().x, contact_y)
-        sheet.wire(metal1, 0.3, (gate.center().x, contact_y), (gate.center().x, line_y))
-        up("Metal1", "Metal2", gate.center().x, line_y)
-        sheet.wire(metal2, 0.3, (gate.center().x, line_y), (hold_side * spine, line_y))
-
-    # hold spines down the sides
-    for hold, sign in (("signal", -1), ("reset", 1)):
-        sheet.wire(metal3, 0.3, (sign * spine, track[hold]), (sign * spine, hold_y + 3))
-        for y in (track[hold], hold_y):
-            up("Metal2", "Metal3", sign * spine, y)
+        sheet.via("GatPoly", "Metal1", x, contact_y)
+        sheet.wire("metal1", 0.3, (x, contact_y), (x, line_y))
+        sheet.via("Metal1", "Metal2", x, line_y)
+        sheet.wire("metal2", 0.3, (x, line_y), ((-spine if net == "signal" else spine), line_y))
 
     # vss plate between the wells, on the halves' drains
-    sheet.rect(metal1, -1.75, 12.5, 1.75, hold_y + 4.2)
+    base = hold_y + 7.5
+    sheet.rect("metal1", -1.75, lower, 1.75, base - 1.2)
+    sheet.pin("metal1", "vss", -1.5, upper + 4, 1.5, upper + 6)
 
     # sampling switches above the followers, drains to col, one substrate tie between them
-    for sign, gate_name, hold in ((-1, "shs", "signal"), (1, "shr", "reset")):
-        switch = sheet.place("nmosHV", SAMPLER["switch"], -7.0 if sign < 0 else 5.72, 35.5)
+    switch_y = hold_y + 0.9
+    col_y = switch_y + 0.5
+    for sign, gate_name in ((-1, "shs"), (1, "shr")):
+        switch = place("nmosHV", SAMPLER["switch"], -7.0 if sign < 0 else 5.72, switch_y)
         source, drain = (switch.strips[0], switch.strips[-1]) if sign < 0 else (switch.strips[-1], switch.strips[0])
-        sheet.rect(metal1, source.left, hold_y, source.right, source.top)
-        sheet.wire(metal1, 0.3, (source.center().x, hold_y), (source.center().x, source.bottom))
-        up("Metal1", "Metal2", source.center().x, hold_y)
-        sheet.rect(metal1, drain.center().x - 0.15, 35.8, drain.center().x + 0.15, 36.2)
-        up("Metal1", "Metal2", drain.center().x, 36.0)
-        sheet.wire(metal2, 0.3, (drain.center().x, 36.0), (0, 36.0))
+        sheet.rect("metal1", source.left, hold_y, source.right, source.top)
+        sheet.wire("metal1", 0.3, (source.center().x, hold_y), (source.center().x, source.bottom))
+        sheet.via("Metal1", "Metal2", source.center().x, hold_y)
+        sheet.rect("metal1", drain.center().x - 0.15, col_y - 0.2, drain.center().x + 0.15, col_y + 0.2)
+        sheet.via("Metal1", "Metal2", drain.center().x, col_y)
+        sheet.wire("metal2", 0.3, (drain.center().x, col_y), (0, col_y))
         gate = switch.gates[0]
-        sheet.rect("gatpoly", gate.left, gate.top - 0.05, gate.right, gate.top + 0.6)
-        sheet.poly_contact(gate.center().x, gate.top + 0.37, vertical=False)
         x = gate.center().x
-        sheet.pin(metal1, gate_name, x - 0.2, gate.top + 0.24, x + 0.2, gate.top + 0.5)
-    sheet.place("ptap1", {"w": "1u", "l": "1u"}, -0.5, 35.5)
-    sheet.pin(metal2, "col", -0.5, 35.85, 0.5, 36.15)
-    sheet.pin(metal1, "vss", -1.5, 30, 1.5, 32)
+        sheet.rect("gatpoly", gate.left, gate.top - 0.05, gate.right, gate.top + 0.6)
+        sheet.poly_contact(x, gate.top + 0.37, vertical=False)
+        sheet.pin("metal1", gate_name, x - 0.2, gate.top + 0.24, x + 0.2, gate.top + 0.5)
+    devices.append(sheet.place("ptap1", {"w": "1u", "l": "1u"}, -0.5, switch_y))
+    sheet.pin("metal2", "col", -0.5, col_y - 0.15, 0.5, col_y + 0.15)
+
+    # thick oxide over every device
+    oxide = pya.DBox()
+    for device in devices:
+        oxide += device.box
+    sheet.rect("thickgateox", oxide.left - 0.4, oxide.bottom - 0.4, oxide.right + 0.4, oxide.top + 0.4)
 
     # sample capacitors: halves in a cross-quad, signal on one diagonal, inside a ring of dummies
-    # The dummies' plates are both tied to vss. Each hold node runs on TopMetal2 from its side's
-    # spine, one strap a row, so the two nodes see the same wiring mirrored.
-    base, gap, ring = hold_y + 5.9, 2.0, 4.0
+    # The dummies' plates are both tied to vss. Each hold node leaves its top-row half straight
+    # to its side's spine and its bottom-row half down below the array, so no hold wire runs
+    # over the other node's plate; the two nodes are wired as mirror images.
+    gap, ring = 2.0, 4.0
     size = float(SAMPLER["cap"]["w"].rstrip("u"))
     inner = gap / 2 + size
     outer = inner + gap + ring
     rows = (base + ring + gap, base + ring + 2 * gap + size)
-    columns = (-inner, gap / 2)
+    top = rows[1] + size + gap + ring
 
     def cap(x1, y1, x2, y2):
-        params = {"w": f"{x2 - x1:.2f}u", "l": f"{y2 - y1:.2f}u"}
-        device = sheet.place("cmim", params, x1, y1)
-        plate = device.box
-        if abs(plate.width() - (x2 - x1 + 1.2)) > 0.01:
+        device = sheet.place("cmim", {"w": f"{x2 - x1:.2f}u", "l": f"{y2 - y1:.2f}u"}, x1, y1)
+        if abs(device.box.width() - (x2 - x1 + 1.2)) > 0.01:
             raise SystemExit("cmim w is not along x")
-        return plate
 
-    def tie(x, y, plate_edge, horizontal):
+    def tie(x, y, edge, horizontal):
         # dummy top plate to its own bottom plate, outside the MIM
         sheet.via("Metal5", "TopMetal1", x, y)
         if horizontal:
-            sheet.rect("topmetal1", x, y - 0.82, plate_edge, y + 0.82)
-            sheet.rect("metal5", x, y - 0.35, plate_edge, y + 0.35)
+            sheet.rect("topmetal1", x, y - 0.82, edge, y + 0.82)
+            sheet.rect("metal5", x, y - 0.35, edge, y + 0.35)
         else:
-            sheet.rect("topmetal1", x - 0.82, y, x + 0.82, plate_edge)
-            sheet.rect("metal5", x - 0.35, y, x + 0.35, plate_edge)
+            sheet.rect("topmetal1", x - 0.82, y, x + 0.82, edge)
+            sheet.rect("metal5", x - 0.35, y, x + 0.35, edge)
 
-    top = rows[1] + size + gap + ring
     cap(-outer, base, outer, base + ring)
     cap(-outer, top - ring, outer, top)
     cap(-outer, rows[0], -inner - gap, rows[1] + size)
     cap(inner + gap, rows[0], outer, rows[1] + size)
-    sheet.via("Metal1", "TopMetal1", 0, base - 2.0, columns=2, rows=2)
-    sheet.rect("topmetal1", -0.82, base - 2.0, 0.82, base + 1.0)
-    sheet.rect("metal5", -0.35, base - 2.0, 0.35, base)
     tie(0, top + 2.0, top - 1.0, False)
     middle = (rows[0] + rows[1] + size) / 2
     tie(-outer - 2.0, middle, -outer + 1.0, True)
     tie(outer + 2.0, middle, outer - 1.0, True)
-    quad = {(0, 1): "signal", (1, 1): "reset", (0, 0): "reset", (1, 0): "signal"}
+    sheet.via("Metal1", "TopMetal1", 0, base - 1.6, columns=2, rows=2)
+    sheet.rect("topmetal1", -0.82, base - 1.6, 0.82, base + 1.0)
+    sheet.rect("metal5", -0.35, base - 1.6, 0.35, base)
+    for sign in (-1, 1):
+        sheet.rect("metal5", sign * spine - 1, base, sign * spine + 1, top)
+
+    leg_y = {"signal": base - 3.0, "reset": base - 4.2}
+    quad = {(-1, 1): "signal", (1, 1): "reset", (-1, 0): "reset", (1, 0): "signal"}
     for (column, row_index), net in quad.items():
-        x, y = columns[column], rows[row_index]
+        x = -inner if column < 0 else gap / 2
+        y = rows[row_index]
         cap(x, y, x + size, y + size)
         centre_x, centre_y = x + size / 2, y + size / 2
 
@@ -353,23 +353,19 @@ def draw_sampler(layout):
         sheet.rect("metal5", centre_x - 1, y - gap, centre_x + 1, y + size + gap)
         sheet.rect("metal5", x - gap, centre_y - 1, x + size + gap, centre_y + 1)
 
-        # top plate to the spine: top row straight across, bottom row over the other side's half
-        side = -1 if net == "signal" else 1
+        sheet.via("TopMetal1", "TopMetal2", centre_x, centre_y)
+        own_spine = -spine if net == "signal" else spine
         if row_index == 1:
-            strap_y = centre_y
+            sheet.wire("topmetal2", 2.0, (centre_x, centre_y), (own_spine, centre_y))
+            sheet.wire("topmetal2", 2.0, (own_spine, centre_y), (own_spine, leg_y[net]))
+            sheet.via("Metal3", "TopMetal2", own_spine, leg_y[net], columns=2, rows=2)
+            sheet.wire("metal3", 0.3, (own_spine, leg_y[net]), (own_spine, track[net]))
+            for line_y in (track[net], hold_y):
+                sheet.via("Metal2", "Metal3", own_spine, line_y)
         else:
-            strap_y = centre_y + (2.5 if net == "signal" else -2.5)
-        sheet.via("TopMetal1", "TopMetal2", centre_x, strap_y)
-        sheet.wire("topmetal2", 2.0, (centre_x, strap_y), (side * spine, strap_y))
-    for sign in (-1, 1):
-        sheet.rect("metal5", sign * spine - 1, base, sign * spine + 1, top)
-        sheet.wire("topmetal2", 2.0, (sign * spine, hold_y + 3), (sign * spine, rows[1] + size / 2))
-        sheet.via("Metal3", "TopMetal2", sign * spine, hold_y + 3, columns=2, rows=2)
-
-    # thick oxide over every device
-    sheet.rect("thickgateox", -29.6, -3.2, 29.6, 38.2)
-    sheet.pin(metal2, "out_signal", first.left, bus["signal"] - 0.2, first.left + 1, bus["signal"] + 0.2)
-    sheet.pin(metal2, "out_reset", last.right - 1, bus["reset"] - 0.2, last.right, bus["reset"] + 0.2)
+            sheet.wire("topmetal2", 2.0, (centre_x, centre_y), (centre_x, leg_y[net]))
+            sheet.via("Metal4", "TopMetal2", centre_x, leg_y[net], columns=2, rows=2)
+            sheet.wire("metal4", 0.3, (centre_x, leg_y[net]), (own_spine, leg_y[net]))
     return sheet
 
 
