@@ -172,57 +172,80 @@ def draw_sampler(layout):
         devices.append(device)
         return device
 
-    # source mirror: one row of 27, rotated so the 6 um gates run vertically
-    # The row reads D s r r s s r r s s r r s s | ref | s r r s s r r s s r r s D, so the
-    # two sources share one centroid. All gates are one poly sheet (ibuf), and the dummies
-    # are tied to vdd through their own poly.
-    pitch = 2.1
-    row = {index: place("pmosHV", SAMPLER["mirror"], index * pitch + 0.75, 0, rotation=90) for index in range(-13, 14)}
+    # source mirror: two rows of 15 about a shared vdd bar, rotated so the 6 um gates run vertically
+    # The upper row reads D s r r s s r r | ref | r s s r r s s D and the lower row swaps s and r
+    # about an empty middle slot, so the two sources share one centroid in both directions.
+    # Each row's gates are one poly sheet (ibuf), and the dummies are tied to vdd through their
+    # own poly. Drains face away from the bar, the upper row's up and the lower row's down.
+    pitch, lower_y = 2.1, -9.32
+    slots = range(-7, 8)
+    upper_row = {index: place("pmosHV", SAMPLER["mirror"], index * pitch + 0.75, 0, rotation=90) for index in slots}
+    lower_row = {index: place("pmosHV", SAMPLER["mirror"], index * pitch + 0.75, lower_y, rotation=90)
+                 for index in slots if index != 0}
 
-    def side(index):
+    def side(index, upper):
         right = "reset" if abs(index) % 4 in (0, 1) else "signal"
-        return right if index > 0 else ("signal" if right == "reset" else "reset")
+        flip = (index < 0) != (not upper)
+        return right if not flip else ("signal" if right == "reset" else "reset")
 
-    first, last = row[-12].active, row[12].active
-    sheet.rect("gatpoly", first.left - 0.18, 0.34, last.right + 0.18, 6.34)
+    bus = {"signal": 7.9, "reset": 8.7}
+    lower_bus = {"signal": lower_y - 2.0, "reset": lower_y - 1.2}
+    for row, base_y, buses, upper in ((upper_row, 0, bus, True), (lower_row, lower_y, lower_bus, False)):
+        first, last = row[-6].active, row[6].active
+        sheet.rect("gatpoly", first.left - 0.18, base_y + 0.34, last.right + 0.18, base_y + 6.34)
+        for index, device in row.items():
+            box = device.active
+            x = box.center().x
+            drain_y, source_y = (base_y + 6.53, base_y + 0.15) if upper else (base_y + 0.15, base_y + 6.53)
+            bar_edge = -1.0 if upper else -1.8
+            sheet.rect("metal1", box.left, min(source_y, bar_edge), box.right, max(source_y, bar_edge))
+            if index == 0:
+                continue
+            if abs(index) == 7:
+                # dummy: own gate, drain and source on vdd
+                outward = 1 if index > 0 else -1
+                edge = box.right if index > 0 else box.left
+                tie_x = edge + outward * 0.55
+                sheet.rect("gatpoly", edge - outward * 0.05, base_y + 3.0, tie_x + outward * 0.3, base_y + 3.68)
+                sheet.via("GatPoly", "Metal1", tie_x, base_y + 3.34)
+                away = 0.37 if upper else -0.37
+                sheet.rect("metal1", tie_x - 0.15, bar_edge - away, tie_x + 0.15, drain_y + away)
+                sheet.rect("metal1", tie_x, drain_y - (0.1 if upper else -0.1), box.center().x, drain_y + away)
+                continue
+            y = buses[side(index, upper)]
+            sheet.rect("metal1", x - 0.15, min(drain_y, y) - 0.08, x + 0.15, max(drain_y, y) + 0.1)
+            sheet.via("Metal1", "Metal2", x, y)
+
+    # output buses above and below, joined past the row ends
+    link_x = {"signal": -16.2, "reset": 16.2}
+    for net in bus:
+        for y in (bus[net], lower_bus[net]):
+            sheet.wire("metal2", 0.4, (-16.2, y), (16.2, y))
+            sheet.via("Metal2", "Metal3", link_x[net], y)
+        sheet.wire("metal3", 0.3, (link_x[net], lower_bus[net]), (link_x[net], bus[net]))
+    sheet.pin("metal2", "out_signal", -16.2, bus["signal"] - 0.2, -15.2, bus["signal"] + 0.2)
+    sheet.pin("metal2", "out_reset", 15.2, bus["reset"] - 0.2, 16.2, bus["reset"] + 0.2)
+
+    # ibuf: the reference diode, and the lower sheet through its empty middle slot
     for x in (-pitch / 2, pitch / 2):
         sheet.via("GatPoly", "Metal1", x, 3.34)
-        sheet.rect("metal1", x - 0.08, 3.2, x + 0.08, 7.3)
+        sheet.rect("metal1", x - 0.08, 1.3, x + 0.08, 7.3)
     sheet.rect("metal1", -pitch / 2 - 0.08, 7.0, pitch / 2 + 0.08, 7.3)
     sheet.rect("metal1", -0.3, 6.45, 0.3, 7.3)
     sheet.pin("metal1", "ibuf", -0.3, 7.0, 0.3, 7.3)
+    sheet.via("GatPoly", "Metal1", 0, lower_y + 3.34)
+    sheet.wire("metal1", 0.3, (0, lower_y + 3.34), (0, -2.6))
+    sheet.via("Metal1", "Metal2", 0, -2.6)
+    sheet.via("Metal1", "Metal2", -pitch / 2, 1.5)
+    sheet.wire("metal2", 0.3, (0, -2.6), (0, 1.5), (-pitch / 2, 1.5))
 
-    # drains to the output buses, sources down to the vdd bar
-    bus = {"signal": 7.9, "reset": 8.7}
-    for index, device in row.items():
-        box = device.active
-        sheet.rect("metal1", box.left, -1.0, box.right, 0.23)
-        if index == 0 or abs(index) == 13:
-            continue
-        x, y = box.center().x, bus[side(index)]
-        sheet.rect("metal1", x - 0.15, 6.45, x + 0.15, y + 0.1)
-        sheet.via("Metal1", "Metal2", x, y)
-    for net, y in bus.items():
-        sheet.wire("metal2", 0.4, (first.left, y), (last.right, y))
-    sheet.pin("metal2", "out_signal", first.left, bus["signal"] - 0.2, first.left + 1, bus["signal"] + 0.2)
-    sheet.pin("metal2", "out_reset", last.right - 1, bus["reset"] - 0.2, last.right, bus["reset"] + 0.2)
-
-    # row dummies: gate, drain and source on vdd
-    for index in (-13, 13):
-        box, outward = row[index].active, 1 if index > 0 else -1
-        edge = box.right if index > 0 else box.left
-        x = edge + outward * 0.55
-        sheet.rect("gatpoly", edge - outward * 0.05, 3.0, x + outward * 0.3, 3.68)
-        sheet.via("GatPoly", "Metal1", x, 3.34)
-        sheet.rect("metal1", x - 0.15, -1.0, x + 0.15, 6.9)
-        sheet.rect("metal1", min(x, edge - outward * 1.5), 6.45, max(x, edge - outward * 1.5), 6.9)
-
-    # vdd bar on the well tie
-    half_row = row[13].active.right + 0.7
+    # shared vdd bar on the well tie
+    half_row = upper_row[7].active.right + 0.7
     devices.append(sheet.place("ntap1", {"w": f"{2 * half_row - 1:.2f}u", "l": "1u"}, -half_row + 0.5, -1.9))
     sheet.rect("metal1", -half_row, -1.9, half_row, -0.9)
-    sheet.rect("nwell", -half_row - 0.62, -2.52, half_row + 0.62, 7.3)
-    sheet.rect("psd", row[-13].active.left - 0.18, -0.18, row[13].active.right + 0.18, 6.86)
+    sheet.rect("nwell", -half_row - 0.62, lower_y - 0.62, half_row + 0.62, 7.3)
+    sheet.rect("psd", upper_row[-7].active.left - 0.18, -0.18, upper_row[7].active.right + 0.18, 6.86)
+    sheet.rect("psd", upper_row[-7].active.left - 0.18, lower_y - 0.18, upper_row[7].active.right + 0.18, lower_y + 6.86)
     sheet.pin("metal1", "vdd", -1, -1.9, 1, -0.9)
 
     # followers: halves on the diagonals, each in its own well tied to its source
@@ -230,12 +253,13 @@ def draw_sampler(layout):
     # half's drain faces the vss plate in the middle, and a dummy with all terminals on the
     # well's net sits on the outer side, then the well tie.
     track = {"signal": 11.2, "reset": 12.0}
-    lower, upper = 13.7, 26.2
-    hold_y = upper + 9.6
+    bottom_row, top_row_y = 13.7, 26.2
+    hold_y = top_row_y + 9.6
     spine = 17.91
     riser_x = {"signal": 8.6, "reset": 7.0}
-    for sign, bottom, net in ((-1, upper, "signal"), (1, upper, "reset"), (-1, lower, "reset"), (1, lower, "signal")):
-        top_row = bottom == upper
+    quadrants = ((-1, top_row_y, "signal"), (1, top_row_y, "reset"), (-1, bottom_row, "reset"), (1, bottom_row, "signal"))
+    for sign, bottom, net in quadrants:
+        top_row = bottom == top_row_y
         inner = sign * 1.52 if sign > 0 else sign * 4.2
         half = place("pmosHV", SAMPLER["follow"], inner, bottom)
         dummy = place("pmosHV", SAMPLER["follow"], inner + sign * 2.98, bottom)
@@ -272,8 +296,8 @@ def draw_sampler(layout):
 
     # vss plate between the wells, on the halves' drains
     base = hold_y + 7.5
-    sheet.rect("metal1", -1.75, lower, 1.75, base - 1.2)
-    sheet.pin("metal1", "vss", -1.5, upper + 4, 1.5, upper + 6)
+    sheet.rect("metal1", -1.75, bottom_row, 1.75, base - 1.2)
+    sheet.pin("metal1", "vss", -1.5, top_row_y + 4, 1.5, top_row_y + 6)
 
     # sampling switches above the followers, drains to col, one substrate tie between them
     switch_y = hold_y + 0.9
