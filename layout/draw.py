@@ -397,7 +397,7 @@ def main():
     layout = pya.Layout()
     layout.dbu = 0.001
     os.makedirs(OUT_DIR, exist_ok=True)
-    # library context would add a cell that Magic reads as a second top cell
+    # library context would go into the GDS as an extra top-level structure
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
     for draw in (draw_sampler,):
