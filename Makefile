@@ -6,9 +6,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS_DIR := build/gds
-DRAWN := pixel sink
+DRAWN := pixel sink sampler
 
-.PHONY: all cosim stimulus check test column trim trim-ends layout layout-png kit-rules clean
+.PHONY: all cosim stimulus check test column trim trim-ends crossings layout layout-png kit-rules clean
 
 all: cosim stimulus
 
@@ -55,6 +55,18 @@ trim-ends: all
 		echo "tester $$resistor:"; \
 		grep -E '^(period|trimmed_code =|trim_error =)' build/signoff/trim_$$resistor/spec/trim/*/run.log || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSING_CORNERS := slow_cold fast_hot_low typical_bcs slow_cold_bcs fast_hot_wcs
+CROSSING_BENCHES := read startup bias_loop dac offset level_shift trim
+
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+			--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || exit 1; \
+		head -n 1 build/crossings/$$bench.$$corner.log; \
+	done; done
 
 kit-rules:
 	$(PYTHON) layout/kit_rules.py build/gds/pixel.gds build/gds/sink.gds build/gds/sampler.gds
