@@ -7,7 +7,8 @@ GDS_DIR = os.environ.get("GDS_DIR", "build/gds")
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 # marker and text layers that only clutter a small picture
 HIDDEN = {(63, 0), (51, 0), (52, 0), (40, 0), (32, 0)}
-WIDTH = 900
+# longer side of the picture, in pixels
+SIZE = 700
 
 
 def render(cell, out):
@@ -29,8 +30,9 @@ def render(cell, out):
             node.visible = False
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height = max(1, round(WIDTH * box.height() / box.width()))
-    view.save_image_with_options(out, WIDTH, height, 0, 0, 0, box, False)
+    scale = SIZE / max(box.width(), box.height())
+    width, height = max(1, round(scale * box.width())), max(1, round(scale * box.height()))
+    view.save_image_with_options(out, width, height, 0, 0, 0, box, False)
 
 
 def main(cells):
@@ -38,4 +40,4 @@ def main(cells):
         render(cell, os.path.join("doc", cell + ".png"))
 
 
-main(sys.argv[1:] or ["pixel", "sink"])
+main(sys.argv[1:] or ["pixel", "sink", "sampler"])
