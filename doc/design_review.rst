@@ -122,3 +122,84 @@ A second reading of the plan and the specification gave two cases. Both held aga
      - Inputs code_in[4:0] and a static code_select drive the DAC from the stored code with no clock.
      - Row stored_code_bias: the column bench power-cycles with code_select high and the stored code on
        code_in, then reads the sink current with no trim clock (exists).
+
+Review of the first circuit
+---------------------------
+
+The first circuit, working on the schematic at every corner, was read as netlists and as waveforms of a
+sign-off run, and the trim search was run under Icarus against an ideal comparator. C1 to C6 were repaired
+before the core was drawn. C7 to C9 are reported, and the datasheet will carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The search never strobes code 0 or 31, so trim_error rose for a good part whose nearest code is 0
+       or 31, as for an open or shorted test pin.
+     - High
+     - After the last trial the search strobes once more at the end code when it is 0 or 31. At code 31 a
+       spare DAC unit (check_high) moves the comparison half a step above code 31. trim_error rises only
+       if that decision is still on the wrong side. The tester gives eight trim_clk periods.
+     - ``make trim-ends``: the trim bench at typical with tester resistors of 348, 362, 171 and 168 kohm,
+       which put the nearest code at 0, below 0, 31 and above 31 (exists, outside CI). The logic bench
+       keeps those cases (not built yet).
+   * - C2
+     - The sink current fell with the line level, and the trim was taken with the line held away from the
+       read's level, so trim and read differed by up to 2.4%.
+     - High
+     - The sink is 8 um long (160 um2) for a higher output resistance. The trim cascode holds the line near
+       the level of a 200 mV read.
+     - Column bench prints bias_ua, bias_mid_ua, bias_bright_ua, trim_ua, trim_read_pct and the line level
+       of each. Own rows bias_mid_read (every corner) and bias_mid_read_mismatch (10 samples at slow_cold)
+       (exist).
+   * - C3
+     - Each buffer copied the untrimmed core current, about 10.2 uA at fast_hot against its 8 uA budget.
+     - Medium
+     - The buffers' reference is halved to 0.5 uA and each source is twelve reference units.
+     - Column bench prints buffer_ua and bias_supply_ua from meters on the block's own supply pins. Own
+       rows buffer_supply (at most 8 uA) and bias_supply (at most 6 uA) at every corner (exist).
+   * - C4
+     - The nearest code reached 0 in a fast_hot mismatch run, with no code left for a faster part.
+     - High
+     - Thirty fixed DAC units and nominal code 12: Idac = Iu (30 + code).
+     - Own row trim_reach: dac bench, 30 samples at fast_hot and at slow_cold, nearest code 1 to 30. Own row
+       bias_after_trim_mismatch: trim bench, 10 samples at fast_hot, the sink current in a dark read after
+       the search (exist).
+   * - C5
+     - Nine hv PMOS at L 0.4 um (level shifter output, comparator strobe inverter, output inverters, latch
+       pull-ups, shift-down) held up to vdd on their gate.
+     - Medium
+     - Every hv PMOS at L 0.5 um or more, widths scaled to keep W/L. Every hv NMOS is at 0.6 um or more.
+     - Level shifter row level_shift_crossed_supplies and the trim bench, rerun (exist).
+   * - C6
+     - The noise bench's operating point came from ngspice's transient fallback, because the reset hold node
+       floats while its switch is open.
+     - Low
+     - The noise deck adds a 1e12 ohm shunt on every node for a DC path, which moved its figures by under
+       0.03% at typical.
+     - The noise bench runs with no fallback (exists).
+   * - C7
+     - The stored code drifts about 13% over temperature, because the reference is PTAT. The stored-code row
+       reloads the code found at each corner's own temperature.
+     - Reported
+     - The README says where the stored-code row's code comes from. The readout with the 27 C code at -20
+       and 70 C is a model record.
+     - dac bench prints drift_cold_pct and drift_hot_pct (exists). The model record is not built yet.
+   * - C8
+     - Soft reset leaves a lag of 19 to 49% in the first frame after a step from dark to 200 mV.
+     - Reported
+     - The README gives the lag with the 1 us reset time that produced it.
+     - Column bench prints lag_pct (exists).
+   * - C9
+     - The README said the settling is set by the follower and not by the sink current. Near its final
+       value the line settles with a tail constant near C n UT / Ib, so a higher current reads faster.
+     - Reported
+     - The README states the trend and the reason for 2 uA (power and swing, with the readout far inside
+       its limit).
+     - The model bench's sweep at 1, 2, 4 and 8 uA (not built yet).
