@@ -167,12 +167,14 @@ def row(sheet, devices, x, y, gap):
     return placed
 
 
-def wire_row(sheet, channel, devices, rail, rail_y, facing):
-    """Ties each strip on the rail's net to the rail and takes every other terminal to its track."""
+def wire_row(sheet, channel, devices, rail, rail_y, facing, local=()):
+    """Ties the rail's strips to the rail and takes the other terminals to their tracks, except nets in local."""
     for device in devices:
         edge = device.active.top if facing == "up" else device.active.bottom
         for strip, net in zip(device.strips, device.nets):
             x = strip.center().x
+            if net in local:
+                continue
             if net == rail:
                 sheet.rect("Metal1", strip.left, rail_y, strip.right, strip.bottom if facing == "up" else strip.top)
             elif facing == "up":
@@ -286,7 +288,7 @@ SINK_NMOS = [
     ("xcasc_lower", "nmosHV", mos("2u", "2u"), "half stack", "stack"),
     ("xcasc_upper", "nmosHV", mos("2u", "2u"), "stack casc", "casc"),
     ("xcascode", "nmosHV", mos("10u", "1u", 2), "col copy col", "casc"),
-    ("xsink", "nmosHV", mos("20u", "8u", 4), "vss col vss col vss", "gate"),
+    ("xsink", "nmosHV", mos("20u", "8u", 4), "source col source col source", "gate"),
 ]
 
 # the mirror pair sits side by side in one orientation, sources on the left
@@ -335,8 +337,17 @@ def draw_sink(layout):
     sheet.cover("ThickGateOx", thick)
     sheet.cover("ThickGateOx", well)
 
-    wire_row(sheet, channel, nmos_row, "vss", vss_y, "up")
+    wire_row(sheet, channel, nmos_row, "vss", vss_y, "up", local=("source",))
     wire_row(sheet, channel, pmos_row, "vdd", vdd_y, "down")
+
+    # source: the sink's source strips down to a strap between its channel and the vss rail
+    sink = next(device for device in nmos_row if device.name == "xsink")
+    sources = [strip for strip, net in zip(sink.strips, sink.nets) if net == "source"]
+    strap_top = sink.active.bottom - 0.3
+    strap_bottom = strap_top - 0.25
+    for strip in sources:
+        sheet.rect("Metal1", strip.left, strap_bottom, strip.right, strip.bottom)
+    sheet.rect("Metal1", sources[0].left, strap_bottom, sources[-1].right, strap_top)
 
     # delay resistor above the n-well, turned so both ends face right
     resistor = sheet.place("rppd", {"w": "0.5u", "l": "47u", "b": "15"}, -0.6, well.top + 0.6, 90, corner=True)
@@ -367,6 +378,7 @@ def draw_sink(layout):
     channel.draw(sheet)
     rail = vss_tap.strips[0]
     sheet.pin("Metal1", "vss", rail.left, rail.bottom, rail.left + 1.0, rail.top)
+    sheet.pin("Metal1", "source", sources[0].left, strap_bottom, sources[0].left + 1.0, strap_top)
     rail = vdd_tap.strips[0]
     sheet.pin("Metal1", "vdd", rail.left, rail.bottom, rail.left + 1.0, rail.top)
     return sheet
