@@ -29,13 +29,16 @@ stimulus: benches/column_stimulus.inc
 benches/column_stimulus.inc: benches/gen_column_stimulus.py benches/column_timing.py
 	$(PYTHON) benches/gen_column_stimulus.py $@
 
-# own tests of the measurement scripts
-check: all
+# own tests of the measurement scripts, and the kit rules measured on the drawn cells
+check: all layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/kit_rules.py $(DRAWN:%=$(GDS_DIR)/%.gds)
 
 # every configuration in signoff/, whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: check
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 column: all
 	signoff sim $(CONFIG) column --corner $(CORNER) --samples 0
@@ -68,8 +71,8 @@ crossings: all
 		head -n 1 build/crossings/$$bench.$$corner.log; \
 	done; done
 
-kit-rules:
-	$(PYTHON) layout/kit_rules.py build/gds/pixel.gds build/gds/sink.gds build/gds/sampler.gds
+kit-rules: layout
+	$(PYTHON) layout/kit_rules.py $(DRAWN:%=$(GDS_DIR)/%.gds)
 
 # one run of the script draws every cell
 layout: $(DRAWN:%=$(GDS_DIR)/%.gds)

@@ -116,3 +116,35 @@ Other rows' select loads drawn at half size
 The column top modelled the 255 other rows' off select devices at w of 1 um, while the pixel's select device
 is 2 um wide, so the bit line carried only half of the other rows' select junctions and overlap. The load
 now uses the pixel's select geometry. The readout figures in the README come from runs after the fix.
+
+Sink current read with the one-shot's charge
+--------------------------------------------
+
+With the sink's whole ground on its own pin, the column bench read 708 nA between reads (typical,
+schematic) against a 10 nA limit. The pin also carried the one-shot's delay capacitor, 1 pF charged from vdd
+through 396 kohm after every sel fall, which was still charging in the idle window. The sink device's
+source now has a pin of its own, and only the sink current is read there.
+
+Device probes lost in extraction
+--------------------------------
+
+The column, offset and noise benches read the sink current from the device probe
+``@n.xsink.xsink.nsg13_hv_nmos[ids]``, which does not exist once the sink is simulated from its extracted
+layout, where devices are renumbered. ngspice's ``.probe`` on a nested instance's pin did not work either.
+The benches now read the current through meters on the sink's source pin and on the bias's and buffers'
+supply pins.
+
+Noise operating point on a floating hold node
+---------------------------------------------
+
+The noise bench's operating point failed gmin and source stepping and came from the transient fallback
+(typical, schematic). Operating points of the same deck converged with shr high or with the sampler removed,
+so the cause was hold_r floating on its off switch. A 1e12 ohm shunt on every node now gives it a DC path,
+and the noise figures moved by under 0.03%.
+
+Buffers over their budget at fast_hot
+-------------------------------------
+
+With a 0.5 uA reference the column bench gave 8.68 uA for each buffer at fast_hot (schematic), over the
+8 uA budget, because the reference copies the untrimmed core current, which is 1.28 times typical there.
+The reference is now 0.425 uA.

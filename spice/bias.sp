@@ -13,7 +13,7 @@ xstart_hold start vss cap_cmim w=12u l=12u ; 0.2 pF, four times the kick gate th
 xstart_kick gate_n start vdd vdd sg13_hv_pmos w=1u l=20u as=0.6p ad=0.6p ps=3.2u pd=3.2u ; long, a few uA into xm1 while start is low
 
 * buffer reference and half step
-xbuf ibuf gate_n vss vss sg13_hv_nmos w=20u l=5u ng=2 as=12p ad=12p ps=22.5u pd=22.5u ; half of xm1, 0.5 uA, so the bias stays under 6 uA at fast_hot
+xbuf ibuf gate_n vss vss sg13_hv_nmos w=17u l=5u ng=2 as=10.2p ad=10.2p ps=19.6u pd=19.6u ; 0.425 uA, so each buffer stays under 8 uA at fast_hot and the bias under 6 uA
 xhalf ihalf gate_p vdd vdd sg13_hv_pmos w=0.5u l=12u as=0.3p ad=0.3p ps=2.2u pd=2.2u ; dac unit at twice its length, Iu/2
 
 * Dac units, 0.5u by 6u for about 3% sigma at ss and -20 C, each its own instance. Thirty fixed
