@@ -153,15 +153,16 @@ before the core was drawn. C7 to C9 are reported, and the datasheet will carry t
      - The sink current fell with the line level, and the trim was taken with the line held away from the
        read's level, so trim and read differed by up to 2.4%.
      - High
-     - The sink is 8 um long (160 um2) for a higher output resistance. The trim cascode holds the line near
-       the level of a 200 mV read.
+     - The sink is 8 um long (160 um2) for a higher output resistance, so the current moves by under 1%
+       between the trim, with the line held by the cascode at 0.93 to 1.31 V, and the 200 mV read.
      - Column bench prints bias_ua, bias_mid_ua, bias_bright_ua, trim_ua, trim_read_pct and the line level
        of each. Own rows bias_mid_read (every corner) and bias_mid_read_mismatch (10 samples at slow_cold)
        (exist).
    * - C3
      - Each buffer copied the untrimmed core current, about 10.2 uA at fast_hot against its 8 uA budget.
      - Medium
-     - The buffers' reference is halved to 0.5 uA and each source is twelve reference units.
+     - The buffers' reference is 0.425 uA and each source twelve reference units, 5.8 uA for each buffer at
+       typical and 7.4 uA at fast_hot.
      - Column bench prints buffer_ua and bias_supply_ua from meters on the block's own supply pins. Own
        rows buffer_supply (at most 8 uA) and bias_supply (at most 6 uA) at every corner (exist).
    * - C4
