@@ -24,7 +24,6 @@ VBIAS_BAND = 0.3e-3
 HOLD_READ = 7.4 * t.US
 PD_AFTER_RESET = 7.35 * t.US
 STRESS_LIMIT = 3.3
-SINK_WINDOW = (2.5 * t.US, 2.95 * t.US)
 TRIM_WINDOW = (1.0 * t.US, 0.2 * t.US)
 
 
@@ -123,7 +122,7 @@ def code_at(waves, when):
 
 def sink_in_read(waves, start):
     """Mean sink current late in the signal sample of the row at start, when the line has settled."""
-    return mean_over(waves, waves["sink"], start + SINK_WINDOW[0], start + SINK_WINDOW[1])
+    return mean_over(waves, waves["sink"], start + t.SINK_WINDOW[0], start + t.SINK_WINDOW[1])
 
 
 def trim_current(waves, code):

@@ -20,6 +20,8 @@ SHS_RISE, SHS_FALL = 0.0, 3.0 * US
 RST_RISE, RST_FALL = 3.2 * US, 4.2 * US
 SHR_RISE, SHR_FALL = 4.2 * US, 7.2 * US
 EXPOSE_START, EXPOSE_END = 7.4 * US, 9.9 * US
+# sink current of a read, averaged late in the signal sample when the line has settled
+SINK_WINDOW = (2.5 * US, 2.95 * US)
 # The photodiode's 20 fF and about 7 fF of follower gate and reset-device junction: the drop per
 # charge seen on pd in the column bench at typical and slow_cold.
 PD_NODE_CAP = 27e-15

@@ -39,10 +39,19 @@ def row_windows(start_of_row, rows):
     return [(row + start_of_row[0], row + start_of_row[1]) for row in rows]
 
 
+def timeline():
+    """The times that decks measure at, as vectors of their control language."""
+    names = {"trim_clock_first": t.TRIM_CLOCK_FIRST, "trim_clock_period": t.TRIM_CLOCK_PERIOD,
+             "trim_clock_count": t.TRIM_CLOCK_COUNT, "code_capture": t.CODE_CAPTURE,
+             "read_start": t.READ_START, "row": t.ROW, "sink_from": t.SINK_WINDOW[0],
+             "sink_to": t.SINK_WINDOW[1]}
+    return [f".csparam {name} = {value:.9g}" for name, value in names.items()]
+
+
 def stimulus():
     rows = t.read_rows()
     starts = [start for start, _, _ in rows] + [t.STORED_READ]
-    lines = []
+    lines = timeline()
 
     supply = [(0.0, 0.0), (t.RAMP, 1.0), (t.POWER_DOWN, 1.0), (t.POWER_DOWN + t.RAMP, 0.0),
               (t.POWER_UP, 0.0), (t.POWER_UP + t.RAMP, 1.0)]

@@ -27,15 +27,17 @@ rcode0 code_in0 0 10k
 .control
 save time v(test_sense) v(vdd_core) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error)
 + v(xcolumn.trim_mode) v(xcolumn.decision) i(vsink_meter)
-tran 20n 246u
+
+* through the second row after the trim, whose read measures the sink
+let stop = read_start + 2 * row + 1e-6
+tran 20n $&stop
 
 * code just before each rising edge of trim_clk, test_sense just before each strobe
-let period = 25e-6
 let step = 1
-repeat 8
-  let sample = (step + 1) * period - 0.5e-6
-  let before_strobe = (step + 0.5) * period - 0.2e-6
-  let after_strobe = (step + 0.5) * period + 2e-6
+while step le trim_clock_count
+  let sample = trim_clock_first + step * trim_clock_period - 0.5e-6
+  let before_strobe = trim_clock_first + (step - 0.5) * trim_clock_period - 0.2e-6
+  let after_strobe = trim_clock_first + (step - 0.5) * trim_clock_period + 2e-6
   meas tran core find v(vdd_core) at=$&sample
   meas tran bit4 find v(code4) at=$&sample
   meas tran bit3 find v(code3) at=$&sample
@@ -53,13 +55,13 @@ repeat 8
 end
 
 * code and error once the tester has let trim_start fall
-meas tran core find v(vdd_core) at=215u
-meas tran bit4 find v(code4) at=215u
-meas tran bit3 find v(code3) at=215u
-meas tran bit2 find v(code2) at=215u
-meas tran bit1 find v(code1) at=215u
-meas tran bit0 find v(code0) at=215u
-meas tran error find v(trim_error) at=215u
+meas tran core find v(vdd_core) at=$&code_capture
+meas tran bit4 find v(code4) at=$&code_capture
+meas tran bit3 find v(code3) at=$&code_capture
+meas tran bit2 find v(code2) at=$&code_capture
+meas tran bit1 find v(code1) at=$&code_capture
+meas tran bit0 find v(code0) at=$&code_capture
+meas tran error find v(trim_error) at=$&code_capture
 let half = core / 2
 let code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
 let failed = error gt half
@@ -67,7 +69,9 @@ echo "trimmed_code = $&code"
 echo "trim_error = $&failed"
 
 * sink current in the second row's read at the found code, dark pixel, sel high and the gate pulse long over
-meas tran sink avg i(vsink_meter) from=237.5u to=237.95u
+let sink_start = read_start + row + sink_from
+let sink_end = read_start + row + sink_to
+meas tran sink avg i(vsink_meter) from=$&sink_start to=$&sink_end
 let bias_ua = sink * 1e6
 echo "bias_ua = $&bias_ua"
 .endc

@@ -85,8 +85,8 @@ module trim_search (
         end
 
         // One more strobe at the end code. At code 0 the part is past the end if it is still
-        // above target. At code 31 the extra unit moves the threshold half a step below code 31,
-        // and the part is past the end if it is below that.
+        // above target. At code 31 the spare unit puts the comparison half a step above code 31,
+        // and the part is past the end if it is still below target.
         EndCheck: begin
           state        <= Done;
           trial_active <= 1'b0;

@@ -89,7 +89,7 @@ xs3 bit3 code3 vbias vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2
 xs4 bit4 code4 vbias vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
 * One more unit for the end check at code 31. The trim path subtracts half a step, so a strobe at
-* code 31 plus this unit compares the sink with the target half a step below code 31.
+* code 31 plus this unit compares the target with the current half a step above code 31.
 xb5_0 bit5 gate_p vdd vdd sg13_hv_pmos w=0.5u l=6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xs5 bit5 check_high vbias vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
