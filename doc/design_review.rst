@@ -154,7 +154,8 @@ before the core was drawn. C7 to C9 are reported, and the datasheet will carry t
        read's level, so trim and read differed by up to 2.4%.
      - High
      - The sink is 8 um long (160 um2) for a higher output resistance, so the current moves by under 1%
-       between the trim, with the line held by the cascode at 0.93 to 1.31 V, and the 200 mV read.
+       between the trim, with the line held by the cascode at 0.93 to 1.31 V, and the 200 mV read (column
+       bench at the four corners, drawn core extracted, CI run at commit 489ea40).
      - Column bench prints bias_ua, bias_mid_ua, bias_bright_ua, trim_ua, trim_read_pct and the line level
        of each. Own rows bias_mid_read (every corner) and bias_mid_read_mismatch (10 samples at slow_cold)
        (exist).
@@ -162,7 +163,7 @@ before the core was drawn. C7 to C9 are reported, and the datasheet will carry t
      - Each buffer copied the untrimmed core current, about 10.2 uA at fast_hot against its 8 uA budget.
      - Medium
      - The buffers' reference is 0.425 uA and each source twelve reference units, 5.8 uA for each buffer at
-       typical and 7.4 uA at fast_hot.
+       typical and 7.4 uA at fast_hot (column bench, drawn core extracted, CI run at commit 489ea40).
      - Column bench prints buffer_ua and bias_supply_ua from meters on the block's own supply pins. Own
        rows buffer_supply (at most 8 uA) and bias_supply (at most 6 uA) at every corner (exist).
    * - C4
@@ -183,7 +184,7 @@ before the core was drawn. C7 to C9 are reported, and the datasheet will carry t
        floats while its switch is open.
      - Low
      - The noise deck adds a 1e12 ohm shunt on every node for a DC path, which moved its figures by under
-       0.03% at typical.
+       0.03% (noise bench, typical, schematic).
      - The noise bench runs with no fallback (exists).
    * - C7
      - The stored code drifts about 13% over temperature, because the reference is PTAT. The stored-code row

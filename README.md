@@ -134,8 +134,8 @@ comparator, level shifters and trim logic are not drawn yet.
 ## Open items
 
 The pending list in signoff/pending holds every row and part that is not met or not built: the real-number
-model and its rows, the logic bench, reset test and flow of the trim search, the datasheet, and the faults
-that need those parts. It also holds one tool item: the extraction leaves the sink delay resistor's body as a
+model and its rows, the logic bench, reset test and flow of the trim search, the datasheet, the layout of
+the blocks not yet drawn, and the faults that need those parts. It also holds one tool item: the extraction leaves the sink delay resistor's body as a
 floating node, so its 50 fF to vss is lost from the one-shot. These design items are open as well:
 
 - Gate oxide at 3.6 V. The level shifters' PMOS, the comparator's strobe inverter and shift-down PMOS, and the
