@@ -8,7 +8,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS_DIR := build/gds
 DRAWN := pixel sink sampler
 
-.PHONY: all cosim stimulus check test column trim trim-ends crossings layout layout-png kit-rules clean
+.PHONY: all cosim stimulus check test column trim trim-ends logic crossings layout layout-png kit-rules clean
 
 all: cosim stimulus
 
@@ -58,6 +58,11 @@ trim-ends: all
 		echo "tester $$resistor:"; \
 		grep -E '^(period|trimmed_code =|trim_error =)' build/signoff/trim_$$resistor/spec/trim/*/run.log || exit 1; \
 	done
+
+# the trim search's bench and reset test in Icarus, into build/logic
+logic:
+	@command -v iverilog > /dev/null || { echo "iverilog is not on PATH" >&2; exit 1; }
+	$(PYTHON) benches/logic_bench.py
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSING_CORNERS := slow_cold fast_hot_low typical_bcs slow_cold_bcs fast_hot_wcs
