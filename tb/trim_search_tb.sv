@@ -198,36 +198,34 @@ module trim_search_tb;
     return value < 0.0 ? -value : value;
   endfunction
 
-  // The trim path subtracts half a nominal unit, so the search rounds at I(c) - Iu/2, which
-  // departs from the midpoint of a mismatched step by half the step's departure from Iu. Each
-  // code's rounding interval, between the midpoints to its neighbours, is widened by that.
-  function automatic real half_departure(input int trial);
-    return abs_real(current_at(trial) - current_at(trial - 1) - path.unit_current) / 2.0;
+  // The comparator sees the sink current less half a nominal unit against its threshold, so
+  // with a monotonic DAC a correct search ends at the highest code that it judges not above
+  // target, whatever the DAC's mismatch. A code within the pin's residual settling of the
+  // threshold may be judged either way.
+  function automatic real threshold();
+    return (path.test_ref + path.offset) / path.tester_resistance;
   endfunction
 
-  function automatic real lower_edge(input int trial);
-    if (trial <= -1) return -1.0;
-    return (current_at(trial - 1) + current_at(trial)) / 2.0 - half_departure(trial);
+  function automatic real margin();
+    return path.supply * $exp(-Period / 2.0e9 / path.tau()) / path.tester_resistance + 1.0e-12;
   endfunction
 
-  function automatic real upper_edge(input int trial);
-    if (trial >= 32) return 1.0;
-    return (current_at(trial) + current_at(trial + 1)) / 2.0 + half_departure(trial + 1);
+  function automatic real compared(input int trial);
+    return current_at(trial) - path.unit_current / 2.0;
   endfunction
 
-  // A code is right when its widened interval meets the thresholds between the target and the
-  // target moved by the comparator's offset, give or take what is left of the pin's settling
-  // at the strobe.
-  function automatic logic acceptable(input int trial);
-    real moved;
-    real settle;
-    real low;
-    real high;
-    moved  = Target + path.offset / path.tester_resistance;
-    settle = path.supply * $exp(-Period / 2.0e9 / path.tau()) / path.tester_resistance;
-    low    = (moved < Target ? moved : Target) - settle;
-    high   = (moved < Target ? Target : moved) + settle;
-    return lower_edge(trial) <= high && upper_edge(trial) >= low;
+  function automatic logic monotonic();
+    for (int trial = 0; trial < 32; trial++) if (compared(trial + 1) <= compared(trial)) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  // result of a correct search and end check, with the compared current moved by shift
+  function automatic int judged_code(input real shift);
+    int found;
+    found = -1;
+    for (int trial = 0; trial <= 31; trial++) if (compared(trial) + shift <= threshold()) found = trial;
+    if (found == 31 && compared(32) + shift <= threshold()) return 32;
+    return found;
   endfunction
 
   function automatic int clamp_code(input int trial);
@@ -249,23 +247,22 @@ module trim_search_tb;
   // checks after a search with the pin connected
   task automatic check_search();
     int    nearest;
+    int    low;
+    int    high;
     string expected;
-    logic  right;
-    nearest  = nearest_code();
-    expected = outcome(nearest);
-    right    = agrees_with(nearest);
-    for (int trial = -1; trial <= 32; trial++) begin
-      if (trial != nearest && acceptable(trial)) begin
-        expected = {expected, " or ", outcome(trial)};
-        right    = right || agrees_with(trial);
-      end
-    end
-    if (!right) flag($sformatf("expected %s, got code %0d error %b", expected, found_code, found_error));
+    nearest = nearest_code();
+    low     = judged_code(margin());
+    high    = judged_code(-margin());
+    expected = outcome(low);
+    if (high != low) expected = {expected, " or ", outcome(high)};
+    if (!monotonic()) flag("the case's DAC is not monotonic, so no search result is defined");
+    else if (!agrees_with(low) && !agrees_with(high))
+      flag($sformatf("expected %s, got code %0d error %b", expected, found_code, found_error));
 
-    // right, but further than the next code from the nearest
-    if (right && !beyond(nearest) && (int'(found_code) > nearest + 1 || int'(found_code) + 1 < nearest))
+    // correct for its comparisons, but further than the next code from the nearest
+    if (!beyond(nearest) && (int'(found_code) > nearest + 1 || int'(found_code) + 1 < nearest))
       remark($sformatf("code %0d, nearest %0d, sink %+.2f%% from target", found_code, nearest,
-                                100.0 * (current_at(found_code) / Target - 1.0)));
+                       100.0 * (current_at(found_code) / Target - 1.0)));
     check_sequence_ends();
   endtask
 
