@@ -8,7 +8,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS_DIR := build/gds
 DRAWN := pixel sink sampler
 
-.PHONY: all cosim stimulus check test column trim trim-ends crossings layout layout-png kit-rules clean
+.PHONY: all cosim stimulus check test column trim trim-ends crossings layout layout-png kit-rules flow clean
 
 all: cosim stimulus
 
@@ -84,6 +84,10 @@ layout-png: $(DRAWN:%=doc/%.png)
 
 doc/%.png: $(GDS_DIR)/%.gds doc/plot_layout.py
 	GDS_DIR=$(GDS_DIR) $(PYTHON_EXE) doc/plot_layout.py $*
+
+# the trim search through the kit's OpenROAD flow, timed at its slow and fast libraries
+flow:
+	$(PYTHON) flow/run_flow.py
 
 clean:
 	rm -rf build
