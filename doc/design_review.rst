@@ -44,8 +44,10 @@ Findings
      - Trial bit set on the rising edge of trim_clk, comparator strobed on the falling edge through a level
        shifter, decision registered on the next rising edge. trim_clk is 25 us. The trim path turns on one
        period before the MSB trial.
-     - Column bench prints code beside the DAC bench's nearest_code at the same corner (exists). The logic
-       bench with a lagging comparator model, from both latch states, is not built yet.
+     - Column bench prints code beside the DAC bench's nearest_code at the same corner. The logic bench
+       (command bench logic, row logic_bench) runs the search around a comparator model that lags
+       test_sense by the pin's 1.25 us and decides 10 ns after its strobe, from both latch states, and the
+       planted fault strobe_on_rising_edge (a strobe on the high phase of trim_clk) is caught by it.
    * - R4
      - The DAC spans only about 1.5 to 2.9 uA, so the 1, 4 and 8 uA sweep cannot run on the column.
      - Medium
@@ -89,8 +91,8 @@ Findings
        of range.
      - Medium
      - trim_error rises when the search ends at 0 or 31 with its last decision on the wrong side.
-     - Column bench prints trim_error (exists). The logic bench with an open and a shorted pin is not built
-       yet.
+     - Column bench prints trim_error. The logic bench runs the search with the pin open and shorted and
+       expects trim_error to rise.
 
 Second review
 -------------
@@ -147,8 +149,8 @@ before the core was drawn. C7 to C9 are reported, and the datasheet will carry t
        spare DAC unit (check_high) moves the comparison half a step above code 31. trim_error rises only
        if that decision is still on the wrong side. The tester gives eight trim_clk periods.
      - ``make trim-ends``: the trim bench at typical with tester resistors of 348, 362, 171 and 168 kohm,
-       which put the nearest code at 0, below 0, 31 and above 31 (exists, outside CI). The logic bench
-       keeps those cases (not built yet).
+       which put the nearest code at 0, below 0, 31 and above 31 (outside CI). The logic bench keeps
+       those cases in CI: nearest code 0 and 31 with trim_error low, one step beyond each with it high.
    * - C2
      - The sink current fell with the line level, and the trim was taken with the line held away from the
        read's level, so trim and read differed by up to 2.4%.
