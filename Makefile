@@ -8,7 +8,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS_DIR := build/gds
 DRAWN := pixel sink sampler
 
-.PHONY: all cosim stimulus check test column trim trim-ends crossings layout layout-png kit-rules clean
+.PHONY: all cosim stimulus check test column trim trim-ends crossings layout layout-png kit-rules model-records clean
 
 all: cosim stimulus
 
@@ -70,6 +70,26 @@ crossings: all
 			--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || exit 1; \
 		head -n 1 build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# The model's records outside CI: the transfer at each corner, then readout and sink current at
+# -20 and 70 C with the code that typical (27 C) found held.
+RECORDS := build/records
+RECORD_CORNERS := typical slow_cold slow_hot fast_hot
+HELD_CORNERS := typical_cold typical_hot
+
+model-records: layout
+	mkdir -p $(RECORDS)
+	for corner in $(RECORD_CORNERS); do \
+		signoff sim model/records.toml model_records --corner $$corner --samples 0 \
+			--out $(RECORDS)/$$corner > $(RECORDS)/$$corner.log 2>&1 || exit 1; \
+	done
+	code=$$(sed -n "s/^code = //p" $(RECORDS)/typical/spec/model_records/typical/command.log); \
+	test -n "$$code" || exit 1; \
+	for corner in $(HELD_CORNERS); do \
+		signoff sim model/records.toml model_records --corner $$corner --samples 0 --at code=$$code \
+			--out $(RECORDS)/$$corner > $(RECORDS)/$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) model/records.py $(RECORDS)
 
 kit-rules: layout
 	$(PYTHON) layout/kit_rules.py $(DRAWN:%=$(GDS_DIR)/%.gds)

@@ -20,9 +20,13 @@ from model import fit, runner  # noqa: E402
 BENCHES = ROOT / "benches"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-# the follower's fit window about the photodiode's read level
+# the follower's fit windows: about the photodiode's read level for the reads, and over the whole
+# swing near the sink current for the transfer
 FIT_CURRENTS = (0.3e-6, 40e-6)
-FIT_GATE_SPAN = 0.25
+FIT_GATES = (-0.25, 0.25)
+TRANSFER_CURRENTS = (0.5e-6, 8e-6)
+TRANSFER_GATES = (-1.3, 0.25)
+TRANSFER_DROPS = np.round(np.arange(0.0, 1.2001, 0.05), 3)
 
 TARGET = 2e-6
 RANGES = {"00": 1e-6, "01": 2e-6, "10": 4e-6, "11": 8e-6}
@@ -94,16 +98,19 @@ def range_bits(key):
     return {"range1": int(key[0]), "range0": int(key[1])}
 
 
-def main():
+def main(transfer=False):
     corner = Corner()
     folder = corner.folder
     print(f"model bench at {corner.name}: vdd {corner.vdd} V, {corner.temp} C")
 
     # follower fit from the DC sweep of the pixel through its select device
-    output = corner.simulate(corner.deck("model_follower.sp", "follower", lets={"sweep_top": corner.vdd - 0.6}))
+    gates = TRANSFER_GATES if transfer else FIT_GATES
+    output = corner.simulate(corner.deck("model_follower.sp", "follower", lets={"sweep_top": corner.vdd - 0.6},
+                                         lists={"gate_offsets": np.round(np.arange(gates[0], gates[1] + 1e-6, 0.05), 3)}))
     vg_read = fit.figures(output, ["pd_after_reset"])["pd_after_reset"]
     sweep = fit.table(folder / "follower.txt", 3, minimum_rows=100)
-    follower = fit.fit_follower(*fit.follower_points(sweep, vg_read, FIT_CURRENTS, FIT_GATE_SPAN), corner.ut)
+    window = (vg_read + FIT_GATES[0], vg_read + FIT_GATES[1])
+    follower = fit.fit_follower(*fit.follower_points(sweep, window, FIT_CURRENTS), corner.ut)
     read_level = float(fit.follower_line_level(vg_read, TARGET, follower["specific"], follower["vt0"],
                                                follower["slope"], follower["resistance"], corner.ut))
     print(f"pd_after_reset_v = {vg_read:.4f}")
@@ -118,6 +125,13 @@ def main():
     corner.simulate(corner.deck("model_sink.sp", "sink", {"read_level": read_level}))
     currents = fit.sink_codes(fit.table(folder / "sink_codes.txt", 2, minimum_rows=32))
     code = fit.nearest_code(currents, TARGET)
+    print(f"nearest_code = {code}")
+    # a code stored at another temperature, given as a parameter of the run
+    if os.environ.get("SIGNOFF_CODE"):
+        stored = float(os.environ["SIGNOFF_CODE"])
+        if stored != round(stored) or not 0 <= stored <= 31:
+            raise fit.SimulationError(f"stored code {stored} is not a code")
+        code = int(stored)
     print(f"code = {code}")
     print(f"sink_code_ua = {currents[code] * 1e6:.4f}")
     bits = dict(zip(["bit4", "bit3", "bit2", "bit1", "bit0"], fit.code_bits(code)))
@@ -197,6 +211,7 @@ def main():
         values, wave = runner.run_row(binary, parameters, folder / "model", f"range{key}",
                                       conditions["vg"], conditions["vg"], ROW_TIMING)
         conditions.update(values)
+        conditions["parameters"] = (scalars, tables)
         conditions["model"] = runner.readout(wave, ROW_TIMING["shs_fall"], corner.vdd)
         conditions["model_wave"] = (wave["time"], wave["line"])
         model[key] = conditions
@@ -218,6 +233,10 @@ def main():
     print(f"energy_8ua_pj = {model['11']['row_energy_j'] * 1e12:.4f}")
     print(f"energy_ratio = {model['01']['row_energy_j'] / model['11']['row_energy_j']:.4f}")
     write_plots(folder, reads, model)
+    if transfer:
+        window = (vg_read + TRANSFER_GATES[0], vg_read + TRANSFER_GATES[1])
+        swing = fit.fit_follower(*fit.follower_points(sweep, window, TRANSFER_CURRENTS), corner.ut)
+        write_transfer(folder, binary, corner, swing, model["01"])
     for name, seconds in corner.times.items():
         print(f"deck {name} ran in {seconds:.1f} s")
     return model
@@ -238,9 +257,36 @@ def write_plots(folder, reads, model, points=300):
         csv.writelines(f"{t * 1e9:.3f},{a:.6f},{b:.6f}\n" for t, a, b in zip(time, transistor, line))
 
 
+def write_transfer(folder, binary, corner, swing, read):
+    """Held differential output against the photodiode's drop in steady state, from the model with
+    the follower fitted over the whole swing."""
+    print(f"swing_follower_is_ua = {swing['specific'] * 1e6:.4f}")
+    print(f"swing_follower_vt0_v = {swing['vt0']:.4f}")
+    print(f"swing_follower_n = {swing['slope']:.4f}")
+    print(f"swing_select_r_kohm = {swing['resistance'] * 1e-3:.4f}")
+    print(f"swing_fit_rms_mv = {swing['rms'] * 1e3:.3f}")
+    scalars, tables = read["parameters"]
+    scalars = dict(scalars, specific=swing["specific"], vt0=swing["vt0"], slope=swing["slope"],
+                   resistance=swing["resistance"])
+    parameters = folder / "model" / "transfer.par"
+    runner.write_parameters(parameters, scalars, tables)
+    rows = []
+    for drop in TRANSFER_DROPS:
+        values, _ = runner.run_row(binary, parameters, folder / "model", f"transfer_{drop * 1e3:.0f}mv",
+                                   read["vg"] - drop, read["vg"], ROW_TIMING, wave=False)
+        rows.append((drop, values["line_signal_v"], values["held_signal_v"], values["held_reset_v"]))
+    with open(folder / "transfer.csv", "w") as csv:
+        csv.write("drop_mv,line_signal_v,held_signal_v,held_reset_v,differential_v\n")
+        for drop, line, signal, reset in rows:
+            csv.write(f"{drop * 1e3:.0f},{line:.6f},{signal:.6f},{reset:.6f},{reset - signal:.6f}\n")
+    drops = np.array([row[0] for row in rows])
+    differential = np.array([row[3] - row[2] for row in rows])
+    print(f"transfer_gain_200mv = {np.interp(0.2, drops, np.gradient(differential, drops)):.4f}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(transfer="--transfer" in sys.argv[1:])
     except fit.SimulationError as failure:
         print(f"model bench failed: {failure}")
         sys.exit(1)

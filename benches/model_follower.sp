@@ -25,12 +25,12 @@ tran 5n 21.95u
 let pd_after_reset = v(reset_pd)[length(v(reset_pd)) - 1]
 echo "pd_after_reset = $&pd_after_reset"
 
-* the line swept at gate levels about the read level
+* the line swept at gate levels offset from the read level
 save i(vcol) v(pd)
 set wr_singlescale
 set appendwrite
 set pd_read = "$&pd_after_reset"
-foreach offset -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25
+foreach offset $gate_offsets
   let level = $pd_read + $offset
   alter vpd dc = $&level
   dc vcol 0 $&sweep_top 0.01

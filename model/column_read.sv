@@ -199,6 +199,8 @@ module column_read (
     end
   end
 
+  // The energy of a row is vdd times the charge that the follower draws while sel is high: the
+  // line's charge and the sink current. The bias, the buffers and the gate pulse are not counted.
   // The gate pulse after sel falls returns the line to its rest level before the next read.
   always @(negedge sel) begin
     row_energy = vdd * supply_charge;

@@ -62,6 +62,6 @@ module column_read_tb;
 
   // the line through the signal sample, from sel rising
   always @(dut.stepped)
-    if (wave && shs) $fdisplay(wave, "%.6e %.9f %.6e %.6e", $realtime - 1.0, line, follower, sink);
+    if (wave && shs) $fdisplay(wave, "%.6e %.9f %.6e %.6e %.6e", $realtime - 1.0, line, follower, sink, dut.change);
 
 endmodule

@@ -124,10 +124,11 @@ def fit_follower(vg, line, current, ut, specific_range=(1e-9, 1e-3), count=60, r
             "resistance": float(resistance), "rms": rms}
 
 
-def follower_points(sweep, vg_centre, current_range, vg_span):
-    """Points of the DC sweep (line, gate, current) inside the fit's window."""
+def follower_points(sweep, gate_range, current_range):
+    """Points of the DC sweep (line, gate, current) inside the fit's window of gate level and current."""
     line, gate, current = sweep[:, 0], sweep[:, 1], sweep[:, 2]
-    keep = (current >= current_range[0]) & (current <= current_range[1]) & (np.abs(gate - vg_centre) <= vg_span + 1e-9)
+    keep = (current >= current_range[0]) & (current <= current_range[1])
+    keep &= (gate >= gate_range[0] - 1e-9) & (gate <= gate_range[1] + 1e-9)
     if np.count_nonzero(keep) < 20:
         raise SimulationError("fewer than 20 follower points inside the fit's window")
     return gate[keep], line[keep], current[keep]
@@ -291,3 +292,45 @@ def sink_sweeps(rows, vdd, keys=("00", "01", "10", "11")):
     if np.any(np.diff(tops) <= 0):
         raise SimulationError("the sink current does not rise from range to range")
     return sweeps
+
+
+def table_csv(path, columns):
+    """Columns of a CSV file with a header, by name; fails on a missing, garbled or short file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split(",") != list(columns):
+        raise SimulationError(f"{path.name} does not have the columns {', '.join(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SimulationError(f"{path.name} line {number}: not a number") from None
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"{path.name} line {number}: garbled")
+        rows.append(values)
+    if len(rows) < 2:
+        raise SimulationError(f"{path.name} has fewer than two rows")
+    data = np.array(rows)
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def linear_swing(drops, differential, mid=0.2, fall=0.1):
+    """Held difference where the incremental gain, taken over each step of drop, first falls by fall
+    below its value at the mid-range drop, the gain there, and whether it falls at all; the largest
+    difference if it never does."""
+    drops, differential = np.asarray(drops, dtype=float), np.asarray(differential, dtype=float)
+    if drops.size < 4 or np.any(np.diff(drops) <= 0) or not drops[0] <= mid <= drops[-1]:
+        raise SimulationError("the transfer does not span the mid-range drop in rising order")
+    middles = (drops[1:] + drops[:-1]) / 2
+    gain = np.diff(differential) / np.diff(drops)
+    reference = float(np.interp(mid, middles, gain))
+    if reference <= 0:
+        raise SimulationError("the transfer's gain at the mid-range drop is not positive")
+    below = np.nonzero((middles > mid) & (gain < (1 - fall) * reference))[0]
+    if below.size == 0:
+        return float(differential.max()), reference, False
+    return float(differential[below[0]]), reference, True

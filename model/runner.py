@@ -38,7 +38,8 @@ def compile_model(folder):
 
 
 def run_row(binary, parameters, folder, name, vg_signal, vg_reset, timing, wave=True):
-    """One row of the model: figures, and the line over the signal sample (seconds, volts, amperes)."""
+    """One row of the model: figures, and over the signal sample the line, the follower and sink
+    currents and the sink gate's change (seconds, volts, amperes)."""
     folder = Path(folder)
     wave_path = folder / f"{name}_wave.txt"
     arguments = ["vvp", "-n", str(binary), f"+model_params={parameters}",
@@ -56,8 +57,9 @@ def run_row(binary, parameters, folder, name, vg_signal, vg_reset, timing, wave=
     values = fit.figures(result.stdout, OUTPUTS)
     if not wave:
         return values, None
-    data = fit.table(wave_path, 4, minimum_rows=10)
-    return values, {"time": data[:, 0] * 1e-9, "line": data[:, 1], "follower": data[:, 2], "sink": data[:, 3]}
+    data = fit.table(wave_path, 5, minimum_rows=10)
+    return values, {"time": data[:, 0] * 1e-9, "line": data[:, 1], "follower": data[:, 2], "sink": data[:, 3],
+                    "gate_change": data[:, 4]}
 
 
 def readout(wave, sample_end, vdd):

@@ -72,10 +72,11 @@ def test_follower_fit_rejects_bad_points():
 def test_follower_window_needs_points():
     gate, line, current = follower_sweep()
     sweep = np.column_stack([line, gate, current])
-    chosen = fit.follower_points(sweep, 2.4, (1e-6, 10e-6), 0.1)
+    chosen = fit.follower_points(sweep, (2.3, 2.5), (1e-6, 10e-6))
     assert np.all(np.abs(chosen[0] - 2.4) <= 0.1 + 1e-9)
+    assert np.all((chosen[2] >= 1e-6) & (chosen[2] <= 10e-6))
     with pytest.raises(fit.SimulationError):
-        fit.follower_points(sweep, 5.0, (1e-6, 10e-6), 0.1)
+        fit.follower_points(sweep, (4.9, 5.1), (1e-6, 10e-6))
 
 
 # sink
@@ -256,3 +257,34 @@ def test_tables_refuse_garbled_or_missing_output(name):
 def test_line_rows_refuse_garbled_output():
     with pytest.raises(fit.SimulationError):
         fit.table(CASES / "model_line_garbled.txt", 7)
+
+
+# records
+
+def test_linear_swing_of_a_known_transfer():
+    # gain 0.8 up to a knee at 0.8 V of drop, 0.4 beyond: 10% down just past the knee
+    drops = np.arange(0.0, 1.21, 0.05)
+    differential = np.where(drops <= 0.8, 0.8 * drops, 0.64 + 0.4 * (drops - 0.8))
+    swing, gain, reached = fit.linear_swing(drops, differential)
+    assert gain == pytest.approx(0.8)
+    assert swing == pytest.approx(0.64)
+    assert reached
+    assert fit.linear_swing(drops, 0.8 * drops) == (pytest.approx(0.8 * 1.2), pytest.approx(0.8), False)
+
+
+def test_linear_swing_refuses_an_inverted_transfer():
+    drops = np.arange(0.0, 1.21, 0.05)
+    with pytest.raises(fit.SimulationError):
+        fit.linear_swing(drops, -0.8 * drops)
+
+
+def test_csv_tables_refuse_a_wrong_header_or_garbled_rows(tmp_path):
+    good = tmp_path / "good.csv"
+    good.write_text("drop_mv,differential_v\n0,0\n50,0.04\n")
+    assert fit.table_csv(good, ["drop_mv", "differential_v"])["differential_v"][1] == pytest.approx(0.04)
+    with pytest.raises(fit.SimulationError):
+        fit.table_csv(good, ["drop_mv", "held_signal_v"])
+    with pytest.raises(fit.SimulationError):
+        fit.table_csv(CASES / "model_transfer_garbled.csv", ["drop_mv", "differential_v"])
+    with pytest.raises(fit.SimulationError):
+        fit.table_csv(tmp_path / "absent.csv", ["drop_mv", "differential_v"])
