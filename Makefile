@@ -114,5 +114,13 @@ doc/%.png: $(GDS_DIR)/%.gds doc/plot_layout.py
 flow:
 	$(PYTHON) flow/run_flow.py
 
+# datasheet plots and tables from the last signoff run of every configuration (make test), and the
+# drawn cells; RUN names that run in the tables
+RUN ?= the last signoff run in build/signoff
+
+plots: layout-png
+	$(PYTHON) doc/plots.py build/signoff/butcolumn/spec doc
+	$(PYTHON) doc/results.py "$(RUN)" doc
+
 clean:
 	rm -rf build

@@ -108,7 +108,7 @@ def trim_plot(run, out):
 
 
 def readout_plot(run, out):
-    table = read_table(run / "model" / "typical" / "readout_sweep.csv")
+    table = read_table(run / "model" / "typical" / "readout_current.csv")
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(table["sink_ua"], table["transistor_us"], "o-", color="black", label="transistors")
     axes.plot(table["sink_ua"], table["model_us"], "s--", color="tab:blue", label="model")
@@ -125,7 +125,7 @@ def readout_plot(run, out):
 def sink_plot(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        table = read_table(run / "model" / corner / "sink_vs_code.csv")
+        table = read_table(run / "model" / corner / "sink_codes.csv")
         axes.plot(table["code"], table["sink_ua"], ".-", color=COLOURS[corner], label=corner)
     axes.axhspan(1.9, 2.1, color="grey", alpha=0.2, label="1.9 to 2.1 uA")
     axes.set_xlabel("code")
@@ -136,11 +136,24 @@ def sink_plot(run, out):
     save(figure, out, "sink_vs_code.png")
 
 
+def read_plot(run, out):
+    table = read_table(run / "model" / "typical" / "line_2ua.csv")
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(table["time_ns"], table["transistor_v"], color="black", label="transistors")
+    axes.plot(table["time_ns"], table["model_v"], "--", color="tab:blue", label="model")
+    axes.set_xlabel("time from sel rising (ns)")
+    axes.set_ylabel("bit line (V)")
+    axes.set_title("dark read at 2 uA, typical, model bench (extracted core)", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out, "read_2ua.png")
+
+
 def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/butcolumn/spec"
     out = Path(argv[2]) if len(argv) > 2 else ROOT / "doc"
     try:
-        for plot in (transfer_plot, trim_plot, readout_plot, sink_plot):
+        for plot in (transfer_plot, trim_plot, readout_plot, sink_plot, read_plot):
             plot(run, out)
     except (PlotError, post.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
