@@ -90,6 +90,17 @@ def follower_line_level(vg, current, specific, vt0, slope, resistance, ut):
     return source - current * resistance
 
 
+def best_log_specific(solve, specific_range, count, rounds):
+    """Log of the specific current whose linear fit leaves the least rms, by grids that close in."""
+    low, high = math.log(specific_range[0]), math.log(specific_range[1])
+    for _ in range(rounds):
+        grid = np.linspace(low, high, count)
+        scores = [solve(point)[0] for point in grid]
+        best = int(np.argmin(scores))
+        low, high = grid[max(best - 1, 0)], grid[min(best + 1, count - 1)]
+    return grid[best]
+
+
 def fit_follower(vg, line, current, ut, specific_range=(1e-9, 1e-3), count=60, rounds=5):
     """Is, VT0, n and R from points (vg, line, current) of the follower through its select device.
 
@@ -109,13 +120,7 @@ def fit_follower(vg, line, current, ut, specific_range=(1e-9, 1e-3), count=60, r
         solution, *_ = np.linalg.lstsq(columns, target, rcond=None)
         return float(np.sqrt(np.mean((columns @ solution - target) ** 2))), solution
 
-    low, high = math.log(specific_range[0]), math.log(specific_range[1])
-    for _ in range(rounds):
-        grid = np.linspace(low, high, count)
-        scores = [solve(point)[0] for point in grid]
-        best = int(np.argmin(scores))
-        low, high = grid[max(best - 1, 0)], grid[min(best + 1, count - 1)]
-    log_specific = grid[best]
+    log_specific = best_log_specific(solve, specific_range, count, rounds)
     rms, (inverse_slope, offset, resistance) = solve(log_specific)
     if inverse_slope <= 0:
         raise SimulationError("the follower fit gave a negative slope factor")
@@ -200,16 +205,11 @@ def fit_sink_gate(vbias, current, ut, specific_range=(1e-10, 1e-3), count=60, ro
         solution, *_ = np.linalg.lstsq(columns, target, rcond=None)
         return float(np.sqrt(np.mean((columns @ solution - target) ** 2))), solution
 
-    low, high = math.log(specific_range[0]), math.log(specific_range[1])
-    for _ in range(rounds):
-        grid = np.linspace(low, high, count)
-        scores = [solve(point)[0] for point in grid]
-        best = int(np.argmin(scores))
-        low, high = grid[max(best - 1, 0)], grid[min(best + 1, count - 1)]
-    rms, (inverse_slope, offset) = solve(grid[best])
+    log_specific = best_log_specific(solve, specific_range, count, rounds)
+    rms, (inverse_slope, offset) = solve(log_specific)
     if inverse_slope <= 0:
         raise SimulationError("the sink gate fit gave a negative slope factor")
-    return {"specific": math.exp(grid[best]), "vt0": float(offset / inverse_slope),
+    return {"specific": math.exp(log_specific), "vt0": float(offset / inverse_slope),
             "slope": float(1 / inverse_slope), "rms": rms}
 
 
