@@ -212,7 +212,38 @@ A 10 us row runs as below, times from the rising edge of sel.
 The held differential output is out_reset less out_signal. The readout time runs from sel at half vdd to
 the last time that the line is more than 0.25 mV from its level when shs falls.
 
-@READOUT_TREND@
+Near its final level the line settles with the follower's source transconductance at the sink current,
+a tail constant near C UT / Ib in weak inversion (the follower's bulk is at ground), lengthened by the
+select device, moderate inversion and the photodiode's bootstrap through the follower's gate. The sink's
+gate takes part too: the line's rise lifts vbias through the sink's gate-drain capacitance, and vbias
+relaxes with a time constant of 38 ns on range 00, 63 ns on range 01, 89 ns on range 10 and 126 ns on range
+11 (model bench, typical). The readout time therefore falls from 1 to 2 uA, stays flat to 4 uA and rises
+again at 8 uA, where the sink gate's recovery sets the tail.
+
+.. list-table:: Readout against sink current, typical (model bench, extracted core, the CI run at commit 0aacdaf)
+   :header-rows: 1
+
+   * - Sink current (uA)
+     - 1
+     - 2
+     - 4
+     - 8
+   * - Transistors (us)
+     - 0.655
+     - 0.454
+     - 0.448
+     - 0.589
+   * - Model (us)
+     - 0.696
+     - 0.484
+     - 0.452
+     - 0.590
+
+The sink runs at 2 uA. The read there is within 1.3% of the fastest range at a quarter of the 8 uA current,
+the energy per row is 0.30 of that at 8 uA, and the follower's lower gate-source voltage leaves more
+headroom for the swing.
+The model bench's read is one row after a gate pulse, so its times differ a little from the column bench's
+readout_time, which is the worst of a staircase of exposures.
 
 Results
 -------
@@ -220,11 +251,14 @@ Results
 Rows
 ~~~~
 
-Every row of the specification and the project's own rows, with the figure at each corner. In the source
-column, "extracted" means that the pixel, the sink and the sampler were simulated from their extracted
-layouts (wiring capacitance) and the other blocks from their schematics, "schematic" that the bench holds
-no drawn cell, and "model" that the figure compares the real-number model with those transistors. Mismatch
-runs use fixed seeds.
+Every row of the specification and the project's own rows, with the figure at each corner, from the
+configurations signoff/butcolumn.toml and, for the rows marked with a cell, that cell's own configuration.
+In the source column, "extracted core" means that the pixel, the sink and the sampler were simulated from
+their extracted layouts (wiring capacitance) and the other blocks from their schematics, "extracted" and a
+cell that the bench held that cell extracted and the rest as schematics, "schematic" that the bench holds
+no drawn cell, and "model against extracted core" that the figure compares the real-number model with
+those transistors. The logic and flow rows run once with no analog corner, and their figures stand under
+typical, where they are judged. Mismatch runs use fixed seeds. Every row is met.
 
 .. include:: results.rst
 
@@ -235,10 +269,85 @@ These figures have no limit. Each comes from the bench named, in the same run as
 
 .. include:: reported.rst
 
+Layout
+------
+
+One script, layout/draw.py, places the kit's PCells and wires the three drawn cells (``make layout`` writes
+build/gds). The sampler's two 0.5 pF capacitors are split in halves in a cross-quad inside a ring of dummy
+capacitors, and its two followers are split in halves on the diagonals of a quad, each half in an n-well of
+its own tied to its follower's source, with a dummy beside it. The twelve source devices of each buffer
+share one vdd n-well with the reference, in two rows about a common centroid, with dummies at the row ends.
+The sink's mirror pair sits side by side in one orientation, and its four sink fingers alternate source and
+drain. The kit's KLayout deck (DRC, latch-up LU.b among it) and netgen (LVS) pass on each cell in its own
+configuration, and layout/kit_rules.py measures LU.b and the wide-metal spacing rules on each GDS in CI.
+Each drawn cell is simulated in every bench from its extracted netlist (wiring capacitance). The areas
+and wiring capacitances below are signoff's figures from the CI run at commit 0aacdaf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Outline (um)
+     - Wiring capacitance (fF)
+   * - pixel
+     - 33.5
+     - 7.06 x 4.75
+     - 3.5
+   * - sink
+     - 2930
+     - 78.55 x 37.3
+     - 204
+   * - sampler
+     - 4431
+     - 47.5 x 99.5
+     - 115
+
 Area
 ----
 
-@AREA@
+The three drawn cells have the areas that signoff measures on their layouts. The other blocks are not
+drawn yet, and their areas are estimates: the sum of w l of their devices (MOS gates, capacitors,
+resistors), scaled by the smallest and the largest ratio of drawn area to that sum among the drawn cells
+(2.1 for the sink, 4.6 for the sampler, 6.2 for the pixel), by doc/area.py. The trim logic's area is the
+placed and routed block of the OpenROAD flow, at the flow's 30% utilisation.
+
+.. list-table:: Area of one column
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Block
+     - Area (um2)
+     - Basis
+   * - pixel
+     - 33.5
+     - drawn, 7.06 um by 4.75 um (one row of the array, counted once)
+   * - sink
+     - 2930
+     - drawn, 78.55 um by 37.3 um
+   * - sampler
+     - 4431
+     - drawn, 47.5 um by 99.5 um
+   * - bias
+     - 6300 to 18400
+     - estimate, 2962 um2 of devices
+   * - comparator
+     - 190 to 570
+     - estimate, 91 um2 of devices
+   * - level shifters (10)
+     - 280 to 820
+     - estimate, 13 um2 of devices each
+   * - trim logic
+     - 12660
+     - routed block, 112.5 um by 112.5 um, 1802 um2 of standard cells after synthesis
+   * - column
+     - 26800 to 39800
+     - sum
+
+The bias dominates the estimate, through its large weak-inversion devices and its matched DAC units.
+The trim logic's block would be smaller at a utilisation higher than the flow's 30%. The drawn areas come from
+the CI run at commit 0aacdaf (pixel.area_um2, sink.area_um2 and sampler.area_um2 in signoff's figures), and the flow's area from
+the flow bench of the same run.
 
 Trim
 ----
@@ -273,7 +382,16 @@ the part still beyond code 0 or 31, as it does for an open or a shorted test pin
 code[4:0] for the chip to store, and lets trim_start fall. After reset the search register holds code 12,
 the nominal code.
 
-@TRIM_ENDS@
+For every part whose DAC is monotonic (row trim_monotonic), the search ends at the highest code whose
+compared current, the sink current less half a nominal unit, is not above the comparator's threshold.
+That is the code nearest 2 uA to within the comparator's offset, except where a DAC step departs far from
+a unit: with the MSB step 4 sigma short (0.33 of a unit) and a +6 mV offset, the logic bench's case at
+0.94 of the typical unit current ends two codes from the nearest, 2.2% high.
+
+``make trim-ends`` shows the end check at typical with tester resistors of 348 kohm (nearest code 0),
+362 kohm (below code 0), 171 kohm (nearest code 31) and 168 kohm (above code 31). The trim bench, with the
+drawn core extracted, ended at code 0, 0, 31 and 31 with trim_error 0, 1, 0 and 1 (at commit 489ea40). The
+logic bench keeps these four cases, and the open and shorted pin, in CI.
 
 Stored code at power-up
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -286,39 +404,251 @@ started.
 Drift of the 27 C code
 ~~~~~~~~~~~~~~~~~~~~~~
 
-@DRIFT@
+The reference is PTAT (a weak-inversion beta multiplier on rppd), so a code found at 27 C gives a sink
+current about 13% lower at -20 C and 12% higher at 70 C (drift_cold_pct and drift_hot_pct under Reported
+figures). The rows bias_trimmed and stored_code_bias use the code found at each corner's own temperature,
+so they do not show this drift. The readout's tail constant, near C UT / Ib, stays nearly flat with a PTAT
+current, so the readout moves little with the 27 C code held:
+
+.. list-table:: Typical process, 3.3 V, code 12 found at 27 C and held (``make model-records``, transistors
+   and model, extracted core, at commit 0aacdaf)
+   :header-rows: 1
+
+   * - Temperature (C)
+     - Sink current (uA)
+     - Readout, transistors (us)
+     - Readout, model (us)
+     - Code nearest 2 uA there
+   * - -20
+     - 1.760
+     - 0.424
+     - 0.441
+     - 18
+   * - 27
+     - 2.021
+     - 0.454
+     - 0.484
+     - 12
+   * - 70
+     - 2.263
+     - 0.485
+     - 0.502
+     - 7
+
+A part trimmed once at 27 C and run at -20 or 70 C is therefore outside the 1.9 to 2.1 uA of the bias
+rows, with its readout still far inside 1.2 us. Trimming at the temperature of use, or a reference with a
+flat current, is needed to hold 2 uA over temperature with one stored code.
 
 Voltage stress at 3.6 V
 -----------------------
 
-@STRESS@
+The process specification allows 3.3 V on an hv gate, for hv NMOS of L 0.6 um and more and hv PMOS of
+L 0.5 um and more. Every hv device is drawn at those lengths or longer. At the top of the supply range the
+following devices see more than 3.3 V across their oxide:
+
+- the select device, the sampling switches and the sink gate, from the vdd-level clocks sel, shs, shr and
+  the sink gate pulse: 3.61 V at fast_hot for 0.32 us of each 10 us row (stress_vgs_v and
+  stress_over_us_per_row under Reported figures, column bench);
+- the trim path's pull-off devices, which hold vdd across their oxide while the trim is off: 3.6 V for
+  25.8 us of the 35 us start-up run at fast_hot (startup bench), that is, whenever the column is idle;
+- the level shifters' PMOS, the comparator's strobe inverter and shift-down PMOS, and the sink's gate
+  switch, which hold vdd whenever they are idle.
+
+At 3.3 V and below no device exceeds the rating. Operation above 3.3 V is outside the kit's rating for
+these devices, and the exposure above is stated for the product's qualification.
 
 Soft-reset lag
 --------------
 
-@LAG@
+Soft reset, 1 us long (rst from 3.2 to 4.2 us of the row), returns the photodiode only part of the way
+after a bright frame, which is the known cost of soft reset in a 3T pixel. The first frame after a step
+from dark to a 200 mV exposure reads low by 30.5% at typical, 18.2% at slow_cold, 23.0% at slow_hot and
+43.8% at fast_hot (lag_pct, column bench). Steady exposures read correctly, and the gain and swing rows
+are taken on the last of three repeated frames of each exposure. A flushed reset (hard, then soft) would
+remove the lag and is not part of this design.
 
 Read noise
 ----------
 
-@NOISE@
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the read noise is an
+estimate. The noise bench takes .noise of the read path at the dark operating point at typical, with the
+row selected and the signal sample tracking, and adds:
+
+- the soft reset's kT/2C on the 20 fF photodiode, in each of the two samples (383.7 uV differential at the
+  held outputs, through the 0.843 gain from the photodiode);
+- the sampled kT/C on each 0.5 pF capacitor (128.6 uV);
+- the line's noise, differenced over the 4.2 us between the two samples (87.5 uV);
+- the two buffers' own noise (120.9 uV), which overlaps the sampled kT/C, so the sum errs high.
+
+The total is 431 uV rms differential against the specification's 450 uV stretch limit (noise bench,
+typical, extracted core, the CI run at commit 0aacdaf).
 
 Real-number model
 -----------------
 
-@MODEL@
+model/column_read.sv is a real-number SystemVerilog model of one column read for the chip's frame
+simulations. While sel is high it integrates the bit line,
+
+    C(v) dv/dt = If - Ib(v, vbias + dvb)
+
+with the follower in the EKV form, If = Is ln^2(1 + exp((VP - vs) / (2 UT))), VP = (Vg - VT0) / n, and its
+source vs = v + If R behind the select device's resistance R. Ib is the sink current at the line level for
+the code and range, and dvb is the sink gate's change, driven by the line through the sink's gate-drain
+capacitance and relaxing with its time constant. The photodiode floats during the read and follows the
+line through the follower's gate, so Vg is the photodiode level when the line has settled. The held
+outputs are the sampler's followers applied to the line when shs and shr fall. The energy per row is vdd
+times the charge that the follower draws while sel is high, the line's charge and the sink current; the
+bias, the buffers and the gate pulse are not counted.
+
+The model bench (command bench model) takes every parameter at its corner from short decks of the listed
+cells, simulated through signoff's corner header and the same netlists as the rows (the pixel, sink and
+sampler extracted): Is, VT0, n and R from a DC sweep of the pixel through its select device, the sink
+current against code and line level and on each range, the line's capacitance, the sink gate's coupling
+and time constant and the photodiode's share from the line's AC response, and the sampler's DC transfer. It
+then reads one row on the transistors at the code nearest 2 uA (and at typical on all four ranges) and
+runs the model for the same reads.
+
+.. list-table:: Model against transistors (model bench, extracted core, the CI run at commit 0aacdaf)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Transistors (us)
+     - Model (us)
+     - Error (%)
+     - Energy ratio, 2 uA over 8 uA
+   * - typical
+     - 12
+     - 0.454
+     - 0.484
+     - 6.7
+     - 0.303
+   * - slow_cold
+     - 24
+     - 0.415
+     - 0.445
+     - 7.2
+     - 0.286
+   * - slow_hot
+     - 12
+     - 0.556
+     - 0.590
+     - 6.1
+     - 0.290
+   * - fast_hot
+     - 3
+     - 0.482
+     - 0.509
+     - 5.5
+     - 0.310
+
+At typical the model's energy per row is 64.8 pJ at 2 uA and 213.8 pJ at 8 uA. The remaining error of about
++6% at 1 and 2 uA comes from the constant select resistance, with which the model's current is low in the
+first 20 ns. ``make model-records`` runs the model over the whole swing at each corner: a gain at 200 mV of
+0.834, 0.816, 0.806 and 0.843 and a linear swing of at least 1.00 V, 0.773 V, 0.881 V and at least 1.01 V at
+typical, slow_cold, slow_hot and fast_hot (against 0.835, 0.807, 0.790 and 0.848 and 0.781 V at slow_cold
+from the column bench). With one slope factor the model's transfer is a straight line until the sink leaves
+saturation.
+
+The planted fault gate_return fires the sink's one-shot at sel rise instead of after sel falls, in the
+schematic and the layout, so the gate returns from vdd during the read. The model, which cannot know it,
+then misses the transistor readout by 38 to 46% over the corners, and the row model_readout_2ua fails.
 
 Trim logic
 ----------
 
-@LOGIC@
+rtl/trim_search.sv holds the search in synthesisable SystemVerilog. Its states are Idle, Settle, Search,
+EndCheck and Done. Every flop resets asynchronously on reset_n, and the code register holds the code's
+difference from the nominal code 12, so reset gives code 12 with no set flop. The outputs are code,
+trim_mode (the trim path on), strobe (the low phase of trim_clk in a trial period), check_high (the spare
+unit in the end check at code 31) and trim_error. In the column benches it is co-simulated in ngspice
+through d_cosim and Verilator, with its inputs and outputs through the kit's 1.2 V standard-cell buffers
+and the level shifters.
+
+The logic bench (command bench logic) runs in Icarus around model/trim_path.sv, a real-number model of the
+trim path: the sink current against code with each binary unit's own weight and the spare unit, the half
+unit subtracted, the tester's 250 kohm with 5 pF (an open and a shorted pin as options) and a comparator
+that decides 10 ns after its strobe rises with a set offset and holds its decision, from either latch
+state. Its 8079 cases cover unit currents from 0.66 to 1.46 of typical in 0.005 steps, beyond both ends of
+the trim's reach, five DAC mismatch patterns at 4 sigma, both latch states, offsets from -6 to +6 mV, the
+open and shorted pin, nearest codes of 0 and 31 and one step beyond each, code_select with code_in, and
+reset_n at five points of a search. Each case is checked against the result of a correct search on the
+comparator's own threshold, five strobes a search (six with the end check), one turn-on of the trim path,
+and trim_mode and check_high low at capture. The reset test starts every input and the comparator's latch
+unknown, pulls reset_n low with no clock edge, and checks every output for an unknown or floating value,
+then again after a reset during a strobe. The planted fault strobe_on_rising_edge, a strobe on the high
+phase of trim_clk, makes 8078 cases miss.
+
+The flow bench (command bench flow) runs the kit's stock OpenROAD flow on the search for ihp-sg13g2 with
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in every repair, then times the routed block
+at each corner with that library alone, the SDC, a 5% derate and the routed parasitics. trim_clk is the
+tester's 25 us clock, and the strobe a combinational generated clock on its port. The decision is
+constrained to arrive within 110 ns of the strobe (level shifter and comparator), and the DAC and trim
+path outputs to settle eight pin time constants before the strobe. The paths from code_select and code_in
+to those outputs are false paths, because the strobe is held off while code_select is high. Violations
+count the detailed router's DRC markers, antenna nets after routing and the results of the kit's KLayout
+deck on the final GDS, except its 15 global density and coverage results, which hold for the chip after
+its fill and are printed apart. The results are in the rows flow_setup, flow_hold and flow_routing.
 
 Plots
 -----
 
-@PLOTS@
+``make plots`` writes the plots below from the last signoff run in build/signoff (the column and model
+benches) and the drawn cells from build/gds, and the two results tables of this document. The plots in the
+repository come from the CI run at commit 0aacdaf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File
+     - Content
+   * - readout_vs_bias.png
+     - readout time against sink current at typical, transistors and model (model bench)
+   * - read_2ua.png
+     - the line in the dark read at 2 uA, transistors and model (model bench, typical)
+   * - transfer.png
+     - held differential output against photodiode drop at each corner, steady state (column bench)
+   * - sink_vs_code.png
+     - sink current against code on range 01 at each corner (model bench)
+   * - trim_sequence.png
+     - test_sense, code and trim_mode through the tester's sequence at typical (column bench)
+   * - pixel.png, sink.png, sampler.png
+     - the drawn cells
+
+.. image:: readout_vs_bias.png
+   :width: 60%
+
+.. image:: read_2ua.png
+   :width: 60%
+
+.. image:: transfer.png
+   :width: 60%
+
+.. image:: sink_vs_code.png
+   :width: 60%
+
+.. image:: trim_sequence.png
+   :width: 60%
+
+.. image:: sink.png
+   :width: 60%
+
+.. image:: sampler.png
+   :width: 60%
+
+.. image:: pixel.png
+   :width: 60%
 
 Open items
 ----------
 
-@OPEN@
+The pending list (signoff/pending), which CI prints, holds what is not met or not built:
+
+- the layout of the bias, the comparator, the level shifters and the trim logic, which are judged from
+  their schematics and the routed block;
+- a tool item: the extraction leaves the body of the sink's rppd delay resistor as a floating node, so
+  its 50 fF to vss is lost from the one-shot, and the extracted pulse is a few percent short.
+
+The gate oxide above 3.3 V at the top of the supply range and the drift of the 27 C code are stated above
+as properties of this design.

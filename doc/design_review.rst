@@ -22,10 +22,12 @@ Findings
      - A sink sized for copy matching (500 to 2000 um2) dumps its gate charge onto vbias at every row
        select, so the sink draws over 100 uA while the line should rise and readout grows past 1.2 us.
      - High
-     - The trim measures the sink itself, so the sink is sized for headroom only (w 20 um, l 4 um). Its
+     - The trim measures the sink itself, so the sink is sized for headroom only (w 20 um, l 8 um). Its
        gate rests on vbias and is driven to vdd only by a self-timed pulse after sel falls.
-     - Column bench prints vbias_settle_us beside readout_us (exists). The planted fault that returns
-       the gate from vdd at sel rise needs the model bench (not built yet).
+     - Column bench prints vbias_settle_us beside readout_us. The rows model_readout_2ua (every corner)
+       and model_readout_sweep judge the model against the transistor read. The planted fault gate_return,
+       a one-shot that fires at sel rise so that the gate returns from vdd during the read, moves the
+       model's error past 15% (38 to 46% over the corners in the model bench).
    * - R2
      - With Idac = Iu (48 + code) the trim reaches -19% to +33% only, and a weak-inversion reference on
        rppd runs 23% low at slow_cold, so code 31 gives 1.906 uA.
@@ -53,13 +55,17 @@ Findings
      - Medium
      - Static bias_range[1:0] sets the vbias diode to 8, 4, 2 or 1 segments of the sink's unit, scaling the
        sink current by 1/2, 1, 2 and 4.
-     - DAC bench prints range00_ua to range11_ua, the sink current at code 11 on each range, at every
-       corner (exists). The model bench's sweep of the column at each range is not built yet.
+     - DAC bench prints range00_ua to range11_ua, the sink current at code 12 on each range, at every
+       corner. The model bench prints the sink current on each range at the code nearest 2 uA, held
+       within 5% of 1, 2, 4 and 8 uA by the own row range_scale, and runs the read at each range at
+       typical.
    * - R5
      - A power-law follower cannot follow the readout trend from weak to moderate inversion (24 to 74% off).
      - High
      - The model's follower has the EKV form with the select device as a series resistance.
-     - The model bench and the model's own tests (not built yet).
+     - The model bench (rows model_readout_2ua and model_readout_sweep) and the model's own tests: the
+       weak-inversion tail C UT / Ib (the follower's bulk is at ground, so n does not enter it), an EKV
+       current at a known point, a line charged by a fixed current.
    * - R6
      - Soft-reset lag puts the previous frames into the delta-reset difference, so a staircase of single
        frames makes the incremental gain depend on frame order.
@@ -192,18 +198,20 @@ before the core was drawn. C7 to C9 are reported, and the datasheet will carry t
      - The stored code drifts about 13% over temperature, because the reference is PTAT. The stored-code row
        reloads the code found at each corner's own temperature.
      - Reported
-     - The README says where the stored-code row's code comes from. The readout with the 27 C code at -20
-       and 70 C is a model record.
-     - dac bench prints drift_cold_pct and drift_hot_pct (exists). The model record is not built yet.
+     - The datasheet says where the stored-code row's code comes from, and gives the readout with the
+       27 C code at -20 and 70 C.
+     - dac bench prints drift_cold_pct and drift_hot_pct. ``make model-records`` (outside CI) runs the
+       transistor read and the model at -20, 27 and 70 C with the 27 C code held, and the datasheet gives
+       the result.
    * - C8
      - Soft reset leaves a lag of 19 to 49% in the first frame after a step from dark to 200 mV.
      - Reported
-     - The README gives the lag with the 1 us reset time that produced it.
+     - The datasheet gives the lag with the 1 us reset time that produced it.
      - Column bench prints lag_pct (exists).
    * - C9
      - The README said the settling is set by the follower and not by the sink current. Near its final
        value the line settles with a tail constant near C n UT / Ib, so a higher current reads faster.
      - Reported
-     - The README states the trend and the reason for 2 uA (power and swing, with the readout far inside
-       its limit).
-     - The model bench's sweep at 1, 2, 4 and 8 uA (not built yet).
+     - The datasheet states the trend that the model bench measures on the transistors and the reason for
+       2 uA (power and swing, with the readout far inside its limit).
+     - The model bench's sweep at 1, 2, 4 and 8 uA at typical (row model_readout_sweep).

@@ -148,3 +148,56 @@ Buffers over their budget at fast_hot
 With a 0.5 uA reference the column bench gave 8.68 uA for each buffer at fast_hot (schematic), over the
 8 uA budget, because the reference copies the untrimmed core current, which is 1.28 times typical there.
 The reference is now 0.425 uA.
+
+Model without the sink gate's kick
+----------------------------------
+
+The first real-number model held the sink current constant through the read and missed the transistor
+readout by -7.7, -16.5, -43 and -69% at 1, 2, 4 and 8 uA (model bench, typical, extracted core). The line's
+rise lifts vbias through the sink's gate-drain capacitance, mostly while the sink leaves triode, and vbias
+then relaxes with 38 to 126 ns from range 00 to 11, slower than the line's own tail at 4 and 8 uA. The
+model now carries the sink gate's change, with its coupling and time constant fitted from the line's AC
+response, and the photodiode's bootstrap through the follower's gate capacitance (about 0.155 of a line
+step).
+
+Sink gate pole fitted over too wide a band
+------------------------------------------
+
+Fitting the sink gate's one-pole response from 100 kHz to 100 MHz gave 45 ns instead of 64 ns at 2 uA,
+because of parasitic poles above 10 MHz, and the model then missed by -12 and -14% at 4 and 8 uA (model
+bench, typical). The fit now uses the band below 10 MHz, and the errors there are +0.9 and +0.1%.
+
+Transient operating points in the model's line deck
+---------------------------------------------------
+
+The line deck's operating point fell back to a transient one and left the photodiode at 0.85 V instead of
+2.42 V (model bench, typical). The line, sink and ranges decks now have a 1e12 ohm shunt on every node and
+more iterations, and the model bench fails any deck whose operating point falls back to a transient.
+
+Logic bench expecting the nearest code
+--------------------------------------
+
+The logic bench first expected the code nearest 2 uA, give or take one code within the comparator
+offset's share of a step. Two cases missed: a unit current 0.94 times typical with the MSB step 4 sigma
+low (0.33 units) and a +6 mV offset ended at code 16 where code 14 is nearest, 2.2% high. The search was
+right for the comparisons it made. The trim path subtracts half a nominal unit, not half the actual step,
+so with a short MSB step the comparison point lies away from the midpoint, and the offset moves it
+further. The bench now expects the result of a correct search on the comparator's own threshold, which is
+exact for any monotonic DAC, and prints the distance from the nearest code as a note. The 2.2% stays
+inside the 5% of the bias rows.
+
+Stored code timed against the strobe
+------------------------------------
+
+The first run of the trim search through the OpenROAD flow stopped in hold repair (RSZ-0060, 120 buffers,
+about -110 ns on code[*]). The static path from code_in to code was launched by the tester's falling edge
+and checked against the strobe's rise with the comparator's 110 ns hold. The strobe is held off while
+code_select is high, and code_select changes only outside a search, so the paths from code_select and
+code_in to the strobe-timed outputs are false paths.
+
+Strobe latency through the gating register
+------------------------------------------
+
+With a plain inverted generated clock on the strobe port, OpenSTA gave the strobe 1.50 ns of late latency
+at the slow corner, traced through trial_active's register. Defined as a combinational generated clock, it
+has 0.84 ns.

@@ -18,7 +18,7 @@ STATISTIC = re.compile(r"^(\w+), (\S+) of (\d+) samples$")
 # Benches that hold none of the drawn cells; every other one simulates the pixel, the sink and the
 # sampler from their extracted layouts and the other blocks from their schematics.
 SOURCE_OF_BENCH = {"level_shift": "schematic", "logic": "RTL and trim-path model in Icarus",
-                   "flow": "routed block, OpenSTA"}
+                   "flow": "routed block"}
 DRAWN_CORE = "extracted core"
 
 
@@ -50,6 +50,17 @@ REPORTED = [
     ("startup", "stress_static_vgs_v", "vdd across the trim path's pull-off gates (V)"),
     ("startup", "stress_static_over_us", "time above 3.3 V on those gates in the start-up run (us)"),
     ("trim", "trimmed_code", "code found by the trim bench's search"),
+    ("model", "code", "code nearest 2 uA in the model bench, line at the read level"),
+    ("model", "follower_is_ua", "follower's specific current Is, fitted (uA)"),
+    ("model", "follower_vt0_v", "follower's VT0, fitted (V)"),
+    ("model", "follower_n", "follower's slope factor n, fitted"),
+    ("model", "select_r_kohm", "select device's resistance R, fitted (kohm)"),
+    ("model", "line_cap_2ua_pf", "line capacitance at the read level, range 01 (pF)"),
+    ("model", "gate_tau_2ua_ns", "sink gate's relaxation time constant, range 01 (ns)"),
+    ("model", "transistor_2ua_us", "readout of one row at 2 uA, transistors (us)"),
+    ("model", "model_2ua_us", "readout of one row at 2 uA, model (us)"),
+    ("model", "energy_2ua_pj", "energy per row at 2 uA, model (pJ)"),
+    ("model", "energy_8ua_pj", "energy per row at 8 uA, model (pJ)"),
 ]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -131,7 +142,7 @@ def table_rows(config, folder):
         bench = row["figure"].split(".")[0]
         source = SOURCE_OF_BENCH.get(bench, DRAWN_CORE) if config == "butcolumn" else f"extracted {config}"
         source = source if found else ""
-        if bench == "model":
+        if found and (name.startswith("model_") or name == "energy_trend"):
             source = f"model against {DRAWN_CORE}"
         if not found:
             status = "not run"
