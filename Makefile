@@ -61,7 +61,6 @@ trim-ends: all
 
 # the trim search's bench and reset test in Icarus, into build/logic
 logic:
-	@command -v iverilog > /dev/null || { echo "iverilog is not on PATH" >&2; exit 1; }
 	$(PYTHON) benches/logic_bench.py
 
 # each block's shortest bench at the crossings of the ranges, outside CI

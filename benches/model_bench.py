@@ -103,9 +103,12 @@ def main(transfer=False):
     folder = corner.folder
     print(f"model bench at {corner.name}: vdd {corner.vdd} V, {corner.temp} C")
 
+    # top of the line sweeps, below the follower's gate drive
+    sweep_top = corner.vdd - 0.6
+
     # follower fit from the DC sweep of the pixel through its select device
     gates = TRANSFER_GATES if transfer else FIT_GATES
-    output = corner.simulate(corner.deck("model_follower.sp", "follower", lets={"sweep_top": corner.vdd - 0.6},
+    output = corner.simulate(corner.deck("model_follower.sp", "follower", lets={"sweep_top": sweep_top},
                                          lists={"gate_offsets": np.round(np.arange(gates[0], gates[1] + 1e-6, 0.05), 3)}))
     vg_read = fit.figures(output, ["pd_after_reset"])["pd_after_reset"]
     sweep = fit.table(folder / "follower.txt", 3, minimum_rows=100)
@@ -137,7 +140,6 @@ def main(transfer=False):
     bits = dict(zip(["bit4", "bit3", "bit2", "bit1", "bit0"], fit.code_bits(code)))
 
     # sink against its drain on each range, the sink's gate law, and the sampler's followers
-    sweep_top = corner.vdd - 0.6
     corner.simulate(corner.deck("model_ranges.sp", "ranges", bits, {"sweep_top": sweep_top, "supply": corner.vdd}))
     sweeps = fit.sink_sweeps(fit.table(folder / "sink_ranges.txt", 5, minimum_rows=40), corner.vdd, RANGES)
     sink = {key: (sweep["level"], sweep["current"]) for key, sweep in sweeps.items()}
