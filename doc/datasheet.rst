@@ -217,7 +217,7 @@ a tail constant near C UT / Ib in weak inversion (the follower's bulk is at grou
 select device, moderate inversion and the photodiode's bootstrap through the follower's gate. The sink's
 gate takes part too: the line's rise lifts vbias through the sink's gate-drain capacitance, and vbias
 relaxes with a time constant of 38 ns on range 00, 63 ns on range 01, 89 ns on range 10 and 126 ns on range
-11 (model bench, typical). The readout time therefore falls from 1 to 2 uA, stays flat to 4 uA and rises
+11 (model bench, typical, extracted core, CI run at commit 0aacdaf). The readout time therefore falls from 1 to 2 uA, stays flat to 4 uA and rises
 again at 8 uA, where the sink gate's recovery sets the tail.
 
 .. list-table:: Readout against sink current, typical (model bench, extracted core, the CI run at commit 0aacdaf)
@@ -552,7 +552,8 @@ saturation.
 
 The planted fault gate_return fires the sink's one-shot at sel rise instead of after sel falls, in the
 schematic and the layout, so the gate returns from vdd during the read. The model, which cannot know it,
-then misses the transistor readout by 38 to 46% over the corners, and the row model_readout_2ua fails.
+then misses the transistor readout by 38 to 46% over the corners, and the row model_readout_2ua fails
+(model bench, extracted core, in the faults check of the CI run at commit 0aacdaf).
 
 Trim logic
 ----------
@@ -606,7 +607,7 @@ repository come from the CI run at commit 0aacdaf.
    * - readout_vs_bias.png
      - readout time against sink current at typical, transistors and model (model bench)
    * - read_2ua.png
-     - the line in the dark read at 2 uA, transistors and model (model bench, typical)
+     - the line in the dark read at 2 uA, transistors and model (model bench, typical, extracted core)
    * - transfer.png
      - held differential output against photodiode drop at each corner, steady state (column bench)
    * - sink_vs_code.png

@@ -27,7 +27,8 @@ Findings
      - Column bench prints vbias_settle_us beside readout_us. The rows model_readout_2ua (every corner)
        and model_readout_sweep judge the model against the transistor read. The planted fault gate_return,
        a one-shot that fires at sel rise so that the gate returns from vdd during the read, moves the
-       model's error past 15% (38 to 46% over the corners in the model bench).
+       model's error past 15% (38 to 46% over the corners, model bench, extracted core, in
+       the faults check of the CI run at 0aacdaf).
    * - R2
      - With Idac = Iu (48 + code) the trim reaches -19% to +33% only, and a weak-inversion reference on
        rppd runs 23% low at slow_cold, so code 31 gives 1.906 uA.

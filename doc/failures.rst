@@ -171,7 +171,7 @@ Transient operating points in the model's line deck
 ---------------------------------------------------
 
 The line deck's operating point fell back to a transient one and left the photodiode at 0.85 V instead of
-2.42 V (model bench, typical). The line, sink and ranges decks now have a 1e12 ohm shunt on every node and
+2.42 V (model bench, typical, extracted core). The line, sink and ranges decks now have a 1e12 ohm shunt on every node and
 more iterations, and the model bench fails any deck whose operating point falls back to a transient.
 
 Logic bench expecting the nearest code

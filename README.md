@@ -51,7 +51,7 @@ The project's own rows (stored-code bias, bias in the 200 mV read, buffer and bi
 code's reach, bias after trim in mismatch, the level shifters at crossed supplies and the sink current on
 each range) are all met, and are in the datasheet. The four planted faults are caught: a cut start-up path
 by the startup row, the sink's source drawn to vss by LVS, a strobe on the wrong phase of trim_clk by the
-logic bench, and the sink's one-shot firing at sel rise by the model's agreement at 2 uA (38 to 46%).
+logic bench, and the sink's one-shot firing at sel rise by the model's agreement at 2 uA (38 to 46% over the corners, model bench, extracted core).
 
 ## Run times
 
