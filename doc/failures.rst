@@ -165,7 +165,7 @@ Sink gate pole fitted over too wide a band
 
 Fitting the sink gate's one-pole response from 100 kHz to 100 MHz gave 45 ns instead of 64 ns at 2 uA,
 because of parasitic poles above 10 MHz, and the model then missed by -12 and -14% at 4 and 8 uA (model
-bench, typical). The fit now uses the band below 10 MHz, and the errors there are +0.9 and +0.1%.
+bench, typical, extracted core). The fit now uses the band below 10 MHz, and the errors there are +0.9 and +0.1%.
 
 Transient operating points in the model's line deck
 ---------------------------------------------------
