@@ -98,11 +98,11 @@ model-records: layout
 kit-rules: layout
 	$(PYTHON) layout/kit_rules.py $(DRAWN:%=$(GDS_DIR)/%.gds)
 
-# one run of the script draws every cell
+# one script a cell, sharing layout/drawing.py
 layout: $(DRAWN:%=$(GDS_DIR)/%.gds)
 
-$(DRAWN:%=$(GDS_DIR)/%.gds) &: layout/draw.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) GDS_DIR=$(GDS_DIR) klayout -zz -r layout/draw.py
+$(GDS_DIR)/%.gds: layout/%.py layout/drawing.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) GDS_DIR=$(GDS_DIR) klayout -zz -r $<
 
 layout-png: $(DRAWN:%=doc/%.png)
 

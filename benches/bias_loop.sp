@@ -1,4 +1,6 @@
 bias_loop bench: return ratio of the beta multiplier's loop at its operating point
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/sink.sp
 
 vdd vdd 0 {vdd}
 vcore vdd_core 0 {vdd_core}

@@ -1,4 +1,6 @@
 dac bench: sink current over the 32 codes at range 01, at code 12 on each range, and the drift of the 27 C code
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/sink.sp
 
 vdd vdd 0 {vdd}
 vcore vdd_core 0 {vdd_core}

@@ -1,5 +1,6 @@
 level shifter delay
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/level_shift.sp
 
 * supplies
 vdd vdd 0 {vdd}

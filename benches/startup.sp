@@ -1,4 +1,6 @@
 startup bench: bias start-up from a 10 us supply ramp, sink current at code 12 and range 01
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/sink.sp
 
 * supplies ramp from zero
 vdd vdd 0 pwl(0 0 10u {vdd})

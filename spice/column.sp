@@ -1,3 +1,10 @@
+.include pixel.sp
+.include sink.sp
+.include bias.sp
+.include sampler.sp
+.include comparator.sp
+.include level_shift.sp
+
 .subckt column vdd vdd_bias vdd_buffer vss vss_sink vdd_core pd sel rst shs shr test_sense test_ref
 + trim_clk trim_start reset_n code_select code_in4 code_in3 code_in2 code_in1 code_in0
 + bias_range1 bias_range0 out_signal out_reset code4 code3 code2 code1 code0 trim_error
