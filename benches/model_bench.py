@@ -39,6 +39,8 @@ SIMULTANEOUS = 2
 READ_SEL = 22e-6
 READ_WINDOW = 21.9e-6
 READ_SAMPLE_END = 25e-6
+SETTLING_SPAN = 1.2e-6
+SETTLING_STEP = 2e-9
 ROW_TIMING = {"shs_fall": timing.SHS_FALL, "rst_rise": timing.RST_RISE, "shr_rise": timing.SHR_RISE,
               "shr_fall": timing.SHR_FALL, "sel_fall": timing.SEL_FALL}
 
@@ -245,7 +247,8 @@ def main(transfer=False):
 
 
 def write_plots(folder, reads, model, points=300):
-    """Readout against current, and the 2 uA read's line on transistors and in the model."""
+    """Readout against current, the 2 uA read's line, and each read's settling error, on transistors and in
+    the model."""
     with open(folder / "readout_current.csv", "w") as csv:
         csv.write("sink_ua,transistor_us,model_us\n")
         for key in reads:
@@ -257,6 +260,17 @@ def write_plots(folder, reads, model, points=300):
     with open(folder / "line_2ua.csv", "w") as csv:
         csv.write("time_ns,transistor_v,model_v\n")
         csv.writelines(f"{t * 1e9:.3f},{a:.6f},{b:.6f}\n" for t, a, b in zip(time, transistor, line))
+
+    # settling error against the level at the end of the signal sample, on a 2 ns grid
+    end = READ_SAMPLE_END - READ_SEL
+    time = np.arange(0.0, SETTLING_SPAN + 1e-12, SETTLING_STEP)
+    for key in reads:
+        errors = []
+        for wave in (model[key]["wave"], model[key]["model_wave"]):
+            errors.append(np.abs(np.interp(time, *wave) - np.interp(end, *wave)))
+        with open(folder / f"settling_{RANGES[key] * 1e6:.0f}ua.csv", "w") as csv:
+            csv.write("time_ns,transistor_mv,model_mv\n")
+            csv.writelines(f"{t * 1e9:.1f},{a * 1e3:.6g},{b * 1e3:.6g}\n" for t, a, b in zip(time, *errors))
 
 
 def write_transfer(folder, binary, corner, swing, read):

@@ -201,3 +201,14 @@ Strobe latency through the gating register
 With a plain inverted generated clock on the strobe port, OpenSTA gave the strobe 1.50 ns of late latency
 at the slow corner, traced through trial_active's register. Defined as a combinational generated clock, it
 has 0.84 ns.
+
+vbias relaxation setting the readout on the higher ranges
+---------------------------------------------------------
+
+With the unused vbias diode segments' gates left on vbias, the line's kick at each read met about 480 um2 of
+gate on every range, and vbias relaxed with 63, 89 and 126 ns on ranges 01, 10 and 11 (model bench, typical,
+schematic bias). The read then took 0.454, 0.448 and 0.589 us at 2, 4 and 8 uA, so the highest current was
+not the fastest. Each switched segment group now has its own gate node, passed to vbias only while the group
+is in use and pulled to vss otherwise. vbias relaxes with 38, 40 and 47 ns, and the reads take 0.428, 0.315
+and 0.300 us (read deck at the corner's nearest code on each range, typical, schematic bias, extracted pixel,
+sink and sampler).

@@ -149,11 +149,36 @@ def read_plot(run, out):
     save(figure, out, "read_2ua.png")
 
 
+def settling_plot(run, out):
+    figure, (by_current, by_corner) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.8, SIZE[1]), sharey=True)
+    shades = {1: "tab:green", 2: "black", 4: "tab:purple", 8: "tab:brown"}
+    for current, colour in shades.items():
+        table = read_table(run / "model" / "typical" / f"settling_{current}ua.csv")
+        by_current.plot(table["time_ns"], table["transistor_mv"], color=colour, label=f"{current} uA")
+        by_current.plot(table["time_ns"], table["model_mv"], "--", color=colour, linewidth=0.8)
+    for corner in CORNERS:
+        table = read_table(run / "model" / corner / "settling_2ua.csv")
+        by_corner.plot(table["time_ns"], table["transistor_mv"], color=COLOURS[corner], label=corner)
+        by_corner.plot(table["time_ns"], table["model_mv"], "--", color=COLOURS[corner], linewidth=0.8)
+    for axes, title in ((by_current, "typical, 1 to 8 uA"), (by_corner, "2 uA, each corner")):
+        axes.axhline(0.25, color="tab:red", linewidth=0.8, linestyle=":", label="0.25 mV")
+        axes.set_yscale("log")
+        axes.set_ylim(0.01, 2000)
+        axes.set_xlim(0, 1200)
+        axes.set_xlabel("time from sel rising (ns)")
+        axes.set_title(f"{title}; solid transistors, dashed model", fontsize=9)
+        axes.grid(alpha=0.3, which="both")
+        axes.legend(fontsize=7)
+    by_current.set_ylabel("|line - level at shs fall| (mV)")
+    figure.suptitle("settling of the bit line, model bench (extracted core)", fontsize=9)
+    save(figure, out, "settling.png")
+
+
 def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/butcolumn/spec"
     out = Path(argv[2]) if len(argv) > 2 else ROOT / "doc"
     try:
-        for plot in (transfer_plot, trim_plot, readout_plot, sink_plot, read_plot):
+        for plot in (transfer_plot, trim_plot, readout_plot, sink_plot, read_plot, settling_plot):
             plot(run, out)
     except (PlotError, post.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
