@@ -12,14 +12,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot"]
-CONFIGS = ["butcolumn", "pixel", "sink", "sampler"]
+CONFIGS = ["butcolumn", "pixel", "sink", "sampler", "bias", "comparator", "level_shift"]
 SAMPLE = re.compile(r"^(\w+(?: \S+=\S+)?) sample (\d+)$")
 STATISTIC = re.compile(r"^(\w+), (\S+) of (\d+) samples$")
-# Benches that hold none of the drawn cells; every other one simulates the pixel, the sink and the
-# sampler from their extracted layouts and the other blocks from their schematics.
-SOURCE_OF_BENCH = {"level_shift": "schematic", "logic": "RTL and trim-path model in Icarus",
-                   "flow": "routed block"}
-DRAWN_CORE = "extracted core"
+# Benches that hold none of the drawn cells; every other one simulates every analog block from its
+# extracted layout.
+SOURCE_OF_BENCH = {"logic": "RTL and trim-path model in Icarus", "flow": "routed block"}
+DRAWN_CORE = "extracted cells"
 
 
 # figures with no limit: (bench, figure, what it is)
@@ -57,6 +56,7 @@ REPORTED = [
     ("model", "select_r_kohm", "select device's resistance R, fitted (kohm)"),
     ("model", "line_cap_2ua_pf", "line capacitance at the read level, range 01 (pF)"),
     ("model", "gate_tau_2ua_ns", "sink gate's relaxation time constant, range 01 (ns)"),
+    ("model", "gate_tau_8ua_ns", "sink gate's relaxation time constant, range 11 (ns)"),
     ("model", "transistor_2ua_us", "readout of one row at 2 uA, transistors (us)"),
     ("model", "model_2ua_us", "readout of one row at 2 uA, model (us)"),
     ("model", "energy_2ua_pj", "energy per row at 2 uA, model (pJ)"),

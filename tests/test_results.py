@@ -58,9 +58,9 @@ def test_row_without_figures_is_marked(tmp_path):
 
 def test_samples_at_another_supply(tmp_path):
     values = ("row,where,value,unit,netlist\n"
-              "level_shift_crossed_supplies,slow_cold vdd=3.6 sample 1,2.28,ns,schematic\n"
-              "level_shift_crossed_supplies,slow_cold vdd=3.6 sample 2,2.17,ns,schematic\n")
+              "level_shift_crossed_supplies,slow_cold vdd=3.6 sample 1,2.28,ns,extracted\n"
+              "level_shift_crossed_supplies,slow_cold vdd=3.6 sample 2,2.17,ns,extracted\n")
     line = [line for line in results.table_rows("butcolumn", run_folder(tmp_path, values))
             if line[0] == "level_shift_crossed_supplies"][0]
     assert line[6] == "2.17 to 2.28 (2 at slow_cold vdd=3.6)"
-    assert line[7] == "schematic"
+    assert line[7] == "extracted cells"
