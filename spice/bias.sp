@@ -3,7 +3,7 @@
 * beta multiplier, I0 = UT ln(8) / R, about 1 uA
 xm1 gate_n gate_n vss vss sg13_hv_nmos w=40u l=5u ng=4 as=24p ad=24p ps=45u pd=45u ; weak inversion at 1 uA, 200 um2 for 0.5 mV sigma, long against DIBL
 xm2 gate_p gate_n source_r vss sg13_hv_nmos w=320u l=5u ng=32 as=192p ad=192p ps=360u pd=360u ; eight times xm1 for ln(8)
-xr source_r vss vss rppd w=1u l=249u ; 64 kohm sets I0 so that code 12 gives 2 uA at typical
+xr source_r vss vss rppd w=1u l=23.76u b=9 ; 64 kohm sets I0 so that code 12 gives 2 uA at typical, 249 um in ten stripes once the model counts the bends
 xm3 gate_n gate_p vdd vdd sg13_hv_pmos w=11u l=6u ng=22 as=6.6p ad=6.6p ps=34u pd=34u ; 22 fingers of the dac unit, so Iu = I0 / 22
 xm4 gate_p gate_p vdd vdd sg13_hv_pmos w=11u l=6u ng=22 as=6.6p ad=6.6p ps=34u pd=34u ; reference diode of the dac, same fingers as xm3
 
