@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS_DIR := build/gds
-DRAWN := pixel sink sampler
+DRAWN := pixel sink sampler bias comparator level_shift
 
 .PHONY: all cosim stimulus check test column trim trim-ends logic crossings layout layout-png kit-rules flow model-records plots clean
 

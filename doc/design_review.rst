@@ -216,3 +216,106 @@ before the core was drawn. C7 to C9 are reported, and the datasheet will carry t
      - The datasheet states the trend that the model bench measures on the transistors and the reason for
        2 uA (power and swing, with the readout far inside its limit).
      - The model bench's sweep at 1, 2, 4 and 8 uA at typical (row model_readout_sweep).
+
+Review of the drawn core
+------------------------
+
+The drawn core (pixel, sink, sampler) and the revised plan were read as netlists, layouts, plots and
+documents, with a CI run on a fresh clone and a rerun of the read at 1, 2, 4 and 8 uA on the schematic. D3,
+D5, D6, D8's macro row and D9 belong to the column macro, which is not drawn yet, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The README opened with the IP and its results but no block diagram, so a reader of the README alone
+       could not see the blocks or the signal path.
+     - Low
+     - The README opens with what the IP is, a short text block diagram and the results table.
+     - The README's first screen (exists).
+   * - D2
+     - The line's rise kicks vbias, which relaxed with 126 ns on range 11, so the read at 8 uA (0.589 us)
+       was slower than at 2 and 4 uA (0.454 and 0.448 us) on the schematic at typical, and the datasheet's
+       linear read plot could not show the 0.25 mV criterion.
+     - Medium
+     - Unused vbias diode segments have their gates taken off vbias (D10). The reads now take 0.655,
+       0.428, 0.315 and 0.300 us at 1, 2, 4 and 8 uA, and no range got slower at any corner (read deck at
+       each corner's nearest code, schematic bias). The datasheet's main curve is the settling error on a
+       log axis with the 0.25 mV line, transistors and model.
+     - Model bench prints gate_tau and the transistor and model readout on each range (row
+       model_readout_sweep); doc/settling.png from ``make plots`` (exist).
+   * - D3
+     - The drawn cells have no common width and no shared line crosses them, so columns cannot be placed
+       side by side.
+     - Medium
+     - The column macro, with a stated width and the shared lines crossing both side edges at one height.
+       Belongs to the column macro.
+     - column_pair's DRC and LVS in the macro's configuration (not yet).
+   * - D4
+     - The bias with its 62 DAC units, the comparator and the level shifters were schematics, so the trim's
+       monotonicity and accuracy were not shown on layout.
+     - High
+     - The three blocks are drawn with the matching of the plan's layout table, and every butcolumn row
+       simulates all six analog blocks from their extracted layouts.
+     - signoff/bias.toml, comparator.toml and level_shift.toml (DRC, LVS, their row), and butcolumn's
+       trim_monotonic_mismatch and bias_trimmed_mismatch with every block extracted (exist).
+   * - D5
+     - The wiring loads between blocks (40 fF on vbias, 60 fF on test_sense) are estimates.
+     - Low
+     - The macro's extraction measures them and the bench fixture carries the measured values. Belongs to
+       the column macro.
+     - The macro configuration's rows on the flat extraction (not yet).
+   * - D6
+     - spice/column.sp holds the pixel, the other rows' loads, the bit line wire and the logic, so the IP's
+       top cannot be compared with a layout.
+     - Medium
+     - spice/column.sp becomes the analog macro and the bench parts move to the benches. Belongs to the
+       column macro.
+     - LVS of the macro (not yet).
+   * - D7
+     - The macro's schematic and the single-cell benches did not include the leaves they instantiate, so a
+       configuration listing one leaf had undefined subcircuits.
+     - High
+     - Every schematic includes the leaf files it instantiates and every bench the schematics it
+       instantiates. The trim bench at typical gave the same code (12) and current (2.0206 uA) after the
+       change.
+     - Each new configuration runs its row (exists).
+   * - D8
+     - The comparator's locked row passes with a systematic offset up to about 17 mV, and in the macro's
+       read the comparator and shifters are static, so a strobe line coupling into test_sense is seen by no
+       row.
+     - Medium
+     - Own rows in the comparator's configuration from a short offset bench: systematic offset within 1 mV
+       at every corner and a 30-sample sigma of at most 2 mV at typical. The trim bench on the macro's flat
+       extraction belongs to the column macro.
+     - Rows offset_systematic and offset_mismatch in signoff/comparator.toml (exist); the macro's trim row
+       (not yet).
+   * - D9
+     - Each column's own lines (code, trim_mode, strobe, check_high, decision, test_sense) have no edge once
+       macros abut.
+     - Medium
+     - These pins leave at the bottom edge beside the held outputs, and each logic block sits below its
+       macro. Belongs to the column macro.
+     - column_pair's LVS with both columns' own pins (not yet).
+   * - D10
+     - The plan's rule for decoupling vbias was wrong. The error after the kick peaks at a capacitance of
+       t gm, so a capacitor near 18 pF makes the read worse, and on range 11 seven of eight diode segments
+       kept 280 um2 of gate on vbias.
+     - Medium
+     - The plan states the right rule. Each switched segment group has its own gate node, passed to vbias
+       while the group is in use and pulled to vss otherwise. vbias now relaxes with 38, 38, 40 and 47 ns
+       on ranges 00 to 11 (was 38, 63, 89 and 126 ns; model bench, typical, schematic bias).
+     - Model bench's readout at 8 uA with gate_tau on each range (exists).
+   * - D11
+     - Bit 0, the end-check unit and the half unit are single devices in the gate_p array, and a half unit
+       drawn as two 6 um devices in series fails LVS.
+     - Low
+     - The half unit is one 12 um device over two slots with a mirrored 12 um dummy. Bit 0 sits one row
+       pitch (1.5 um) above the array's centre and the end-check unit one pitch below it.
+     - signoff/bias.toml's LVS and trim_monotonic_mismatch with the drawn bias (exist).

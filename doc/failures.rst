@@ -212,3 +212,11 @@ not the fastest. Each switched segment group now has its own gate node, passed t
 is in use and pulled to vss otherwise. vbias relaxes with 38, 40 and 47 ns, and the reads take 0.428, 0.315
 and 0.300 us (read deck at the corner's nearest code on each range, typical, schematic bias, extracted pixel,
 sink and sampler).
+
+Comparator offset bench stopping at fast_hot
+--------------------------------------------
+
+With a 2 ns strobe edge from its 1 kohm driver, the comparator offset bench stopped at the first strobe at
+fast_hot with a time step too small on the reference pin (extracted comparator), while the other corners ran.
+The strobe now has 10 ns edges, near the level shifter's own output edge in the column, and every corner
+runs.

@@ -40,4 +40,4 @@ def main(cells):
         render(cell, os.path.join("doc", cell + ".png"))
 
 
-main(sys.argv[1:] or ["pixel", "sink", "sampler"])
+main(sys.argv[1:] or ["pixel", "sink", "sampler", "bias", "comparator", "level_shift"])
