@@ -8,10 +8,19 @@ and swing, with the readout far inside its limit. A delta-reset sampling pair ho
 levels for a column ADC, and an on-chip successive-approximation search trims the sink current against a
 tester's resistor and reference.
 
+```
+ selected pixel --> bit line (2 pF) --+--> sink: long-L NMOS, trimmed 2 uA, gate pulsed to vdd after sel falls
+                                      +--> sampler: shs, shr on 0.5 pF --> PMOS followers --> out_signal, out_reset
+ bias: beta multiplier on rppd, 5-bit DAC --> vbias (8/4/2/1 diode segments) --> sink gate
+ sink copy --> test_sense (tester 250 kohm) --> StrongARM against test_ref (0.5 V) --> SAR search, 1.2 V logic
+ code[4:0], bias_range[1:0] --> level shifters --> DAC, vbias segments
+```
+
 The circuits are hand-written SPICE on the kit's devices, and the trim search is synthesisable SystemVerilog
-co-simulated in ngspice through d_cosim and Verilator. The pixel, the sink and the sampling pair with its
-buffers are drawn from the kit's PCells by one klayout.db script, and every row is judged with those three
-cells simulated from their extracted layouts (wiring capacitance) and the other blocks from their schematics.
+co-simulated in ngspice through d_cosim and Verilator. The pixel, the sink, the sampling pair with its
+buffers, the bias with its trim DAC, the comparator and the level shifter are drawn from the kit's PCells,
+one klayout.db script a cell, and every row is judged with all six simulated from their extracted layouts
+(wiring capacitance).
 
 The datasheet, doc/datasheet.rst, is the reference manual: block diagram, ports, operating conditions, row
 timing, every row with its figure at each corner, reported figures, layout and area, the trim procedure
@@ -85,7 +94,7 @@ On a fresh machine with the tools below on PATH, the kit under `$PDK_ROOT`, Open
 | `make logic` | runs the trim search's logic bench and reset test in Icarus |
 | `make flow` | runs the trim search through the kit's OpenROAD flow and times it at the slow and fast libraries |
 | `make model-records` | runs the model records outside CI: readout and bias over temperature with the 27 C code, and the transfer over the whole swing (build/records) |
-| `make layout` | draws the pixel, the sink and the sampler into build/gds |
+| `make layout` | draws the six analog blocks into build/gds, one script a cell |
 | `make kit-rules` | measures LU.b and the wide-metal spacing rules on the drawn cells |
 | `make plots` | writes the datasheet's plots and results tables from the last signoff run in build/signoff (needs matplotlib; `RUN=...` names the run) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (crossings/crossings.toml, outside CI) |
@@ -105,7 +114,7 @@ klayout module, and GNU make.
 | model/ | column_read.sv, the real-number model of a column read, with its stimulus, fitting and Icarus runner; trim_path.sv, the real-number model of the trim path, tester and comparator; records.toml and records.py, the model records outside CI |
 | tb/ | the trim search's self-checking bench and its reset test, in Icarus |
 | flow/ | the trim search's OpenROAD flow: configuration, SDC, the kit's track and routing settings, run_flow.py and judge.tcl |
-| layout/ | draw.py, the layout script of the drawn cells, and kit_rules.py, the measurement of LU.b and the wide-metal spacing rules |
+| layout/ | one klayout.db script a drawn cell (pixel.py, sink.py, sampler.py, bias.py, comparator.py, level_shift.py) over the shared drawing helpers in drawing.py, and kit_rules.py, the measurement of LU.b and the wide-metal spacing rules |
 | benches/ | ngspice decks, one a bench. The column and trim benches share column_fixture.inc (supplies, tester, drivers, loads). column_timing.py is the column bench's timeline, gen_column_stimulus.py writes its clocks (column_stimulus.inc) from it, and column_post.py measures its waveforms. read.sp is the drawn pixel's and sink's one-row read. model_bench.py and model_*.sp are the model bench, logic_bench.py the logic bench's runner |
 | signoff/ | the configurations (butcolumn, and pixel, sink and sampler for the drawn cells), the locked limits (copies, never edited) and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, run outside CI |
