@@ -119,4 +119,4 @@ klayout module, and GNU make.
 | signoff/ | the configurations (butcolumn, and pixel, sink and sampler for the drawn cells), the locked limits (copies, never edited) and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, run outside CI |
 | tests/ | tests of the measurement scripts (cases/ holds their inputs) and the planted faults (faults/) |
-| doc/ | the datasheet with its generated results tables (results.py), plots (plots.py, plot_layout.py) and area estimate (area.py), the design review table, the crossings and the log of design failures |
+| doc/ | the datasheet with its generated results tables (results.py), plots (plots.py, plot_layout.py), the design review table, the crossings and the log of design failures |
