@@ -204,6 +204,9 @@ def draw_comparator(layout):
                 inner = gate_x - 0.34 - length(params) / 2
                 device_bottom = pmos_bottom if pcell == "pmosHV" else nmos_top - width(params)
                 device = side.place(pcell, params, inner, device_bottom)
+                inner_strip = device.strips[0 if side.sign > 0 else -1].center().x
+                if abs(inner_strip - side.sign * (inner + 0.15)) > 0.001:
+                    raise DrawError(f"{pcell} {name}: inner strip at {inner_strip:.3f}, not where the columns expect it")
                 (upper if pcell == "pmosHV" else lower).append(device)
                 strips[(side.sign, gate_x, pcell)] = (inner + 0.15, inner + active_width(params) - 0.15, device)
                 gate_length.append(length(params))
@@ -312,7 +315,7 @@ def draw_comparator(layout):
         "out": place(sheet, "pmos", COMPARATOR["out_p"], 11.195, stage_top - 1.0),
     }
     bottom += [stage_n["strobe"], stage_n["down"], stage_p["strobe"], stage_p["down"]]
-    joined = {}
+    joined, supplies = {}, {}
     for name in ("strobe", "down", "out"):
         n_device, p_device = stage_n[name], stage_p[name]
         n_supply, n_line = n_device.strips[0], n_device.strips[-1]
@@ -327,7 +330,7 @@ def draw_comparator(layout):
         else:
             x = gate.center().x
             sheet.rect("GatPoly", x - 0.25, stage_top, x + 0.25, channel_top)
-        joined[name + "_supply"] = p_supply
+        supplies[name] = p_supply
 
     # strobe_b up the centre line to the reset switches and the tail
     x = joined["strobe"]
@@ -371,7 +374,7 @@ def draw_comparator(layout):
     rails.append(vdd_rail)
     core_rail = place(sheet, "ntap1", {"w": "4.7u", "l": "0.8u"}, 7.6, down_p.active.bottom - 2.1)
     for name, rail in (("strobe", vdd_rail), ("down", core_rail), ("out", core_rail)):
-        supply = joined[name + "_supply"]
+        supply = supplies[name]
         sheet.rect("Metal1", supply.left, rail.active.top - 0.4, supply.right, supply.bottom + 0.1)
 
     # vdd: the three rails joined along the left edge
