@@ -50,8 +50,9 @@ xload_s out_signal 0 cap_cmim w=25.82u l=25.82u
 xload_r out_reset 0 cap_cmim w=25.82u l=25.82u
 
 * Without a shunt at every node and more iterations the operating point fails at some line levels
-* and falls back to a transient one, which leaves the photodiode far from its level.
-.option rshunt=1e12 itl1=1000
+* and falls back to a transient one, which leaves the photodiode far from its level. The unused
+* diode segments' floating drains need the shunt at 1e10 ohm at fast_hot; it takes 50 pA from vbias.
+.option rshunt=1e10 itl1=1000
 
 .control
 save i(vcol) v(vbias) v(pd)

@@ -54,19 +54,19 @@ Block diagram
        vdd for about 0.3 us after sel falls, and the trim path (cascode, PMOS mirror to test_sense, less
        half a DAC unit)
    * - bias
-     - spice/bias.sp
+     - spice/bias.sp, drawn
      - weak-inversion beta multiplier on rppd with start-up, the 5-bit DAC Iu (30 + code) with a spare unit,
-       the vbias diode in 8, 4, 2 and 1 segments for bias_range, and the buffer and half-step references
+       the vbias diode in 8, 4, 2 and 1 segments for bias_range (unused segments' gates pulled to vss), and the buffer and half-step references
    * - sampler
      - spice/sampler.sp, drawn
      - two 0.5 pF cap_cmim sample capacitors in common centroid, each with a PMOS source-follower buffer
        into the 1 pF ADC load
    * - comparator
-     - spice/comparator.sp
+     - spice/comparator.sp, drawn
      - StrongARM comparator with PMOS inputs, a NAND latch that holds the decision, and a shift down to
        vdd_core
    * - level_shift
-     - spice/level_shift.sp
+     - spice/level_shift.sp, drawn
      - vdd_core to vdd level shifter, one for each logic output that drives an analog block
    * - trim search
      - rtl/trim_search.sv
@@ -272,13 +272,28 @@ These figures have no limit. Each comes from the bench named, in the same run as
 Layout
 ------
 
-One script, layout/draw.py, places the kit's PCells and wires the three drawn cells (``make layout`` writes
-build/gds). The sampler's two 0.5 pF capacitors are split in halves in a cross-quad inside a ring of dummy
-capacitors, and its two followers are split in halves on the diagonals of a quad, each half in an n-well of
-its own tied to its follower's source, with a dummy beside it. The twelve source devices of each buffer
-share one vdd n-well with the reference, in two rows about a common centroid, with dummies at the row ends.
-The sink's mirror pair sits side by side in one orientation, and its four sink fingers alternate source and
-drain. The kit's KLayout deck (DRC, latch-up LU.b among it) and netgen (LVS) pass on each cell in its own
+One klayout.db script a cell in layout/ places the kit's PCells and wires the six drawn cells, sharing the
+drawing helpers of layout/drawing.py (``make layout`` writes build/gds). The sampler's two 0.5 pF capacitors
+are split in halves in a cross-quad inside a ring of dummy capacitors, and its two followers are split in
+halves on the diagonals of a quad, each half in an n-well of its own tied to its follower's source, with a
+dummy beside it. The twelve source devices of each buffer share one vdd n-well with the reference, in two
+rows about a common centroid, with dummies at the row ends. The sink's mirror pair sits side by side in one
+orientation, and its four sink fingers alternate source and drain.
+
+In the bias, xm1's four fingers sit at the centre of xm2's 32 in one row with a dummy at each end. Every
+PMOS unit on gate_p (xm3 and xm4 as 22 units each, the 62 DAC units and the half unit) stands in one array
+of 9 columns by 13 rows at a pitch of 7.6 by 1.5 um inside a ring of dummies tied to vdd, each group placed in
+pairs mirrored through the array's centre, so that every multi-unit group shares the centre as its
+centroid. Bit 0 sits one row pitch (1.5 um) above the centre and the end-check unit one pitch below it, so
+their gradient errors are equal and opposite. The half unit is one 12 um device over two slots, mirrored by
+a 12 um dummy. The eight vbias diode segments stand in one row with a dummy at each end, and the rppd
+resistor is the kit's PCell folded into ten stripes. In the comparator, the input pair is a cross-coupled
+quad of 10 um halves, both latch pairs, their reset switches, the output inverters and the NAND latch are
+mirrored about the centre line with out_p and out_n routed as mirror images, and the shift down to
+vdd_core sits at the bottom edge beside its rail. The level shifter is one 9.55 um by 15.9 um cell with its
+vss, vdd_core and vdd rails at the same height on both side edges.
+
+The kit's KLayout deck (DRC, latch-up LU.b among it) and netgen (LVS) pass on each cell in its own
 configuration, and layout/kit_rules.py measures LU.b and the wide-metal spacing rules on each GDS in CI.
 Each drawn cell is simulated in every bench from its extracted netlist (wiring capacitance). The areas
 and wiring capacitances below are signoff's figures from the CI run at commit 0aacdaf.
@@ -614,8 +629,14 @@ repository come from the CI run at commit 0aacdaf.
      - sink current against code on range 01 at each corner (model bench)
    * - trim_sequence.png
      - test_sense, code and trim_mode through the tester's sequence at typical (column bench)
-   * - pixel.png, sink.png, sampler.png
+   * - settling.png
+     - the line's settling error against the 0.25 mV criterion on a log axis, at 1, 2, 4 and 8 uA at typical
+       and at 2 uA at each corner, transistors and model (model bench, extracted cells)
+   * - pixel.png, sink.png, sampler.png, bias.png, comparator.png, level_shift.png
      - the drawn cells
+
+.. image:: settling.png
+   :width: 100%
 
 .. image:: readout_vs_bias.png
    :width: 60%
@@ -641,13 +662,24 @@ repository come from the CI run at commit 0aacdaf.
 .. image:: pixel.png
    :width: 60%
 
+.. image:: bias.png
+   :width: 100%
+
+.. image:: comparator.png
+   :width: 50%
+
+.. image:: level_shift.png
+   :width: 30%
+
 Open items
 ----------
 
 The pending list (signoff/pending), which CI prints, holds what is not met or not built:
 
-- the layout of the bias, the comparator, the level shifters and the trim logic, which are judged from
-  their schematics and the routed block;
+- the column macro: the six drawn blocks wired into one cell with its LEF, an abutted pair, and its own
+  configuration with the readout row and a trim row on the flat extraction, in place of the estimated wire
+  loads between blocks in the column's schematic. The trim logic is judged from its RTL and its routed
+  block;
 - a tool item: the extraction leaves the body of the sink's rppd delay resistor as a floating node, so
   its 50 fF to vss is lost from the one-shot, and the extracted pulse is a few percent short.
 

@@ -220,3 +220,13 @@ With a 2 ns strobe edge from its 1 kohm driver, the comparator offset bench stop
 fast_hot with a time step too small on the reference pin (extracted comparator), while the other corners ran.
 The strobe now has 10 ns edges, near the level shifter's own output edge in the column, and every corner
 runs.
+
+Model line deck falling back to a transient operating point at fast_hot
+-----------------------------------------------------------------------
+
+With every block extracted, the model bench's line deck at fast_hot fell back to a transient operating point
+on ranges 01 and 11 and the bench stopped, so the model rows went unmeasured there (CI run at ba7601d). An
+unused diode segment's drain now floats between its open switch and its off device, and so does the middle
+of an open pair of switches. Node sets on those nodes did not help. The deck's shunt on every node is now
+1e10 ohm instead of 1e12 ohm, which takes about 50 pA from vbias, and the operating point converges on every
+range (model bench, fast_hot, extracted cells).
