@@ -33,7 +33,10 @@ Every figure below comes from one run of `.ci/run` on a fresh clone with an empt
 which ended SIGNOFF PASS for every configuration: butcolumn, and pixel, sink and sampler for the drawn
 cells. Each figure is the worst over the four corners (typical, slow_cold, slow_hot, fast_hot) unless the
 row names one, with the pixel, the sink and the sampler simulated from their extracted layouts and the other
-blocks from their schematics. The datasheet gives every row at each corner.
+blocks from their schematics. That run came before the bias, the comparator and the level shifter were
+drawn and before unused vbias segments had their gates taken off vbias, so the readout figures on ranges 10
+and 11 and every figure with the bias, comparator or level shifter extracted are not yet in this table. The
+datasheet gives every row at each corner.
 
 | row | limit | figure | bench |
 |---|---|---|---|
@@ -70,9 +73,9 @@ minutes.
 
 ## Open items
 
-The pending list, signoff/pending, which CI prints, holds what is not built: the layout of the bias, the
-comparator, the level shifters and the trim logic (judged from their schematics and the routed block), and
-one tool item, the extraction leaving the sink delay resistor's body as a floating node. These properties of
+The pending list, signoff/pending, which CI prints, holds what is not built: the column macro (the six
+drawn blocks wired into one cell with its LEF, an abutted pair and its own configuration; the trim logic is
+judged from its RTL and its routed block), and one tool item, the extraction leaving the sink delay resistor's body as a floating node. These properties of
 the design are stated in the datasheet:
 
 - Gate oxide at 3.6 V. Devices that see a vdd-level clock or hold vdd across their oxide while idle exceed
