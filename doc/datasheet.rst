@@ -216,31 +216,47 @@ Near its final level the line settles with the follower's source transconductanc
 a tail constant near C UT / Ib in weak inversion (the follower's bulk is at ground), lengthened by the
 select device, moderate inversion and the photodiode's bootstrap through the follower's gate. The sink's
 gate takes part too: the line's rise lifts vbias through the sink's gate-drain capacitance, and vbias
-relaxes with a time constant of 38 ns on range 00, 63 ns on range 01, 89 ns on range 10 and 126 ns on range
-11 (model bench, typical, extracted core, CI run at commit 0aacdaf). The readout time therefore falls from 1 to 2 uA, stays flat to 4 uA and rises
-again at 8 uA, where the sink gate's recovery sets the tail.
+relaxes with the diode segments in use. Each unused segment has its gate pulled to vss rather than left on
+vbias, so the kick meets only the gates in use, and vbias relaxes with 38, 38, 40 and 47 ns on ranges 00 to
+11 (model bench, typical, bias from its schematic with pixel, sink and sampler extracted). With every
+segment's gate on vbias the constants were 38, 63, 89 and 126 ns, and the 8 uA read was slower than the
+2 and 4 uA reads. The table gives the read on each range at each corner before and after that change, at
+each corner's nearest code (read deck, bias from its schematic, pixel, sink and sampler extracted).
 
-.. list-table:: Readout against sink current, typical (model bench, extracted core, the CI run at commit 0aacdaf)
+.. list-table:: Readout (us) against sink current, before and after the unused segments' gates left vbias
    :header-rows: 1
 
-   * - Sink current (uA)
-     - 1
-     - 2
-     - 4
-     - 8
-   * - Transistors (us)
+   * - Corner
+     - 1 uA
+     - 2 uA
+     - 4 uA
+     - 8 uA
+   * - typical
      - 0.655
-     - 0.454
-     - 0.448
-     - 0.589
-   * - Model (us)
-     - 0.696
-     - 0.484
-     - 0.452
-     - 0.590
+     - 0.454 to 0.428
+     - 0.448 to 0.315
+     - 0.589 to 0.300
+   * - slow_cold
+     - 0.605
+     - 0.415 to 0.400
+     - 0.406 to 0.290
+     - 0.531 to 0.276
+   * - slow_hot
+     - 0.830
+     - 0.556 to 0.541
+     - 0.496 to 0.386
+     - 0.641 to 0.346
+   * - fast_hot
+     - 0.692
+     - 0.482 to 0.454
+     - 0.492 to 0.337
+     - 0.651 to 0.321
 
-The sink runs at 2 uA. The read there is within 1.3% of the fastest range at a quarter of the 8 uA current,
-the energy per row is 0.30 of that at 8 uA, and the follower's lower gate-source voltage leaves more
+The readout time now falls at every step from 1 to 8 uA. The model follows within 4 to 8.5% at typical
+(model bench, same sources). The settling plot (settling.png) shows the error against the 0.25 mV criterion
+on a log axis.
+
+The sink runs at 2 uA, for power and swing. The energy per row is 0.30 of that at 8 uA, and the follower's lower gate-source voltage leaves more
 headroom for the swing.
 The model bench's read is one row after a gate pulse, so its times differ a little from the column bench's
 readout_time, which is the worst of a staircase of exposures.
