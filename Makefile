@@ -7,6 +7,11 @@ PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS_DIR := build/gds
 DRAWN := pixel sink sampler bias comparator level_shift
+DRAWN_GDS := $(DRAWN:%=$(GDS_DIR)/%.gds)
+
+# The kit's PCell library writes fixed-name files into the temp directory and deletes them after
+# loading, so every KLayout run gets a temp directory of its own under build/.
+KLAYOUT_TMP = mkdir -p build/tmp/$(1) && TMPDIR=$(CURDIR)/build/tmp/$(1)
 
 .PHONY: all cosim stimulus check test column trim trim-ends logic crossings layout layout-png kit-rules flow model-records plots clean
 
@@ -32,7 +37,7 @@ benches/column_stimulus.inc: benches/gen_column_stimulus.py benches/column_timin
 # own tests of the measurement scripts, and the kit rules measured on the drawn cells
 check: all layout
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) layout/kit_rules.py $(DRAWN:%=$(GDS_DIR)/%.gds)
+	$(call KLAYOUT_TMP,kit_rules) $(PYTHON) layout/kit_rules.py $(DRAWN_GDS)
 
 # every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -40,10 +45,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: check
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-column: all
+column: all layout
 	signoff sim $(CONFIG) column --corner $(CORNER) --samples 0
 
-trim: all
+trim: all layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
 	grep -E '^(period|trimmed_code =|trim_error =|bias_ua =)' build/signoff/butcolumn.sim.trim/spec/trim/$(CORNER)/run.log
 
@@ -51,7 +56,7 @@ trim: all
 # above 31 at typical: the first and third end clean, the others raise trim_error.
 TRIM_END_RESISTORS := 348k 362k 171k 168k
 
-trim-ends: all
+trim-ends: all layout
 	for resistor in $(TRIM_END_RESISTORS); do \
 		signoff sim $(CONFIG) trim --corner typical --samples 0 --at tester_r=$$resistor \
 			--out build/signoff/trim_$$resistor > /dev/null || exit 1; \
@@ -96,18 +101,18 @@ model-records: layout
 	$(PYTHON) model/records.py $(RECORDS)
 
 kit-rules: layout
-	$(PYTHON) layout/kit_rules.py $(DRAWN:%=$(GDS_DIR)/%.gds)
+	$(call KLAYOUT_TMP,kit_rules) $(PYTHON) layout/kit_rules.py $(DRAWN_GDS)
 
 # one script a cell, sharing layout/drawing.py
-layout: $(DRAWN:%=$(GDS_DIR)/%.gds)
+layout: $(DRAWN_GDS)
 
 $(GDS_DIR)/%.gds: layout/%.py layout/drawing.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) GDS_DIR=$(GDS_DIR) klayout -zz -r $<
+	$(call KLAYOUT_TMP,$*) KLAYOUT_PATH=$(KLAYOUT_PATH) GDS_DIR=$(GDS_DIR) klayout -zz -r $<
 
 layout-png: $(DRAWN:%=doc/%.png)
 
 doc/%.png: $(GDS_DIR)/%.gds doc/plot_layout.py
-	GDS_DIR=$(GDS_DIR) $(PYTHON_EXE) doc/plot_layout.py $*
+	$(call KLAYOUT_TMP,plot_$*) GDS_DIR=$(GDS_DIR) $(PYTHON_EXE) doc/plot_layout.py $*
 
 # the trim search through the kit's OpenROAD flow, timed at its slow and fast libraries
 flow:

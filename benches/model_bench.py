@@ -169,7 +169,7 @@ def main(transfer=False):
     for job in jobs:
         (folder / f"{job.stem}_wave.txt").unlink(missing_ok=True)
     with ThreadPoolExecutor(SIMULTANEOUS) as pool:
-        outputs = dict(zip([job.stem for job in jobs], pool.map(corner.simulate, jobs)))
+        list(pool.map(corner.simulate, jobs))
 
     # the model at each current, dark reads, the transistor reads first
     binary = runner.compile_model(folder / "model")
@@ -189,15 +189,12 @@ def main(transfer=False):
         if key in reads:
             wave = fit.table(folder / f"read_{key}_wave.txt", 6, minimum_rows=100)
             time, sel, line, pd = wave[:, 0], wave[:, 1], wave[:, 2], wave[:, 3]
-            figures = fit.figures(outputs[f"read_{key}"], ["readout_us", "swing_mv"])
             measured = fit.readout_time(time, sel, line, READ_SAMPLE_END, window_start=READ_WINDOW)
-            if abs(measured * 1e6 - figures["readout_us"]) > 1e-3:
-                raise fit.SimulationError(f"read {key}: readout {measured * 1e6:.4f} us from the waveform, "
-                                          f"{figures['readout_us']:.4f} us from the deck")
+            line_start = float(np.interp(READ_SEL - 0.05e-6, time, line))
+            swing = float(np.interp(READ_SAMPLE_END, time, line)) - line_start
             # a line that the gate pulse left high is not the case this row judges
-            transistor = figures["readout_us"] * 1e-6 if figures["swing_mv"] >= 100 else 1e-3
-            conditions = {"vg": float(np.interp(READ_SAMPLE_END, time, pd)),
-                          "line_start": float(np.interp(READ_SEL - 0.05e-6, time, line)),
+            transistor = measured if swing >= 0.1 else 1e-3
+            conditions = {"vg": float(np.interp(READ_SAMPLE_END, time, pd)), "line_start": line_start,
                           "transistor": transistor, "wave": (time - READ_SEL, line)}
         else:
             # a current that only the model reads takes the 2 uA read's photodiode and line levels

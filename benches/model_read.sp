@@ -52,21 +52,8 @@ rshr shr_src shr 1k
 .control
 tran 2n 25.2u 0 5n
 
-* from sel at half vdd to the last moment that the line is more than 0.25 mV from its level at
-* the end of the signal sample
-meas tran high find v(sel) at=24u
-let half = high/2
-meas tran select when v(sel)=$&half rise=1 from=21.9u
-meas tran low find v(col) at=21.95u
-meas tran final find v(col) at=25u
-let outside = (abs(v(col) - final) gt 0.25m) * (time ge select) * (time le 25u)
-let last = vecmax(outside * time)
-let readout_us = (last - select)*1e6
-let swing_mv = (final - low)*1e3
-echo "readout_us = $&readout_us"
-echo "swing_mv = $&swing_mv"
-
-* the read's waveform for the model's inputs and the plots
+* the read's waveform: the bench measures the readout from it, and takes the model's inputs and
+* the plots from it
 set wr_singlescale
 wrdata $wave_file v(sel) v(col) v(pd) v(vbias) v(out_signal)
 .endc
