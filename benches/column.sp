@@ -37,18 +37,27 @@ rstored2 stored2 code_in2 10k
 rstored1 stored1 code_in1 10k
 rstored0 stored0 code_in0 10k
 
+* ngspice has no time-varying step limit, so a 2 MHz tone on an isolated capacitor, switched on for
+* 1.3 us from each sel rise, holds the step near 8 ns while the line settles. At a 50 ns step the
+* line settles too fast by a few tenths of a millivolt and the readout reads 8% short (slow_hot).
+.param pace_frequency = 2e6
+bpace pace 0 v = v(pace_gate) * sin(6.283185 * {pace_frequency} * time)
+cpace pace 0 1n
+
 .control
-save time v(sel) v(shs) v(shr) v(rst) v(pd) v(xcolumn.col) v(out_signal) v(out_reset)
+save time v(sel) v(shs) v(shr) v(pd) v(xcolumn.col) v(out_signal) v(out_reset)
 + v(xcolumn.vbias) v(vdd) v(vdd_core) i(vdd_meter) i(vbias_meter) i(vbuffer_meter) i(vsink_meter)
-+ i(vcore_meter) v(test_sense)
++ i(vcore_meter)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error) v(xcolumn.trim_mode)
 + v(xcolumn.xsink.gate)
-tran 20n 580u 0 50n
+* Elsewhere the time step follows the truncation error across the edges, and the 1 us cap only
+* shapes the waits.
+tran 20n $&stop 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(sel) v(shs) v(shr) v(rst) v(pd) v(xcolumn.col) v(out_signal) v(out_reset)
+wrdata column.dat v(sel) v(shs) v(shr) v(pd) v(xcolumn.col) v(out_signal) v(out_reset)
 + v(xcolumn.vbias) v(vdd) v(vdd_core) i(vdd_meter) i(vbias_meter) i(vbuffer_meter) i(vsink_meter)
-+ i(vcore_meter) v(test_sense)
++ i(vcore_meter)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error) v(xcolumn.trim_mode)
 + v(xcolumn.xsink.gate)
 .endc

@@ -25,7 +25,10 @@ rcheck check_high 0 5k
 
 xbias vdd 0 code4 code3 code2 code1 code0 check_high range1 range0 vbias ihalf ibuf bias
 
-* the operating point starts from the running state, not the zero-current one
+* The operating point starts from the running state, not the zero-current one. Newton's method
+* alone does not converge on this bias from any start, so every operating point goes straight to
+* gmin stepping.
+.option noopiter
 .nodeset v(xbias.gate_n)=0.55 v(xbias.gate_p)={vdd-0.9} v(xbias.start)={vdd}
 
 * sink idle, its drain held through a meter at 1.1 V, inside the 0.9 to 1.35 V that the trim cascode holds
@@ -90,22 +93,48 @@ let range11_ua = -1e6*i(vread)
 echo "range11_ua = $&range11_ua"
 alter vrange1 dc = 0
 
-* the code nearest 2 uA at 27 C, held at both ends of the range
+* The code nearest 2 uA at 27 C, held at both ends of the range. The DAC is monotonic, so
+* bisection finds the codes either side of 2 uA in five operating points where a sweep takes 32.
 option temp=27
-dc vcode 0 31 1
-let isink = -i(vread)
-let error = abs(isink - 2u)
-let code27 = 0
-let index = 1
-while index < 32
-  if error[index] < error[code27]
-    let code27 = index
+set low = 0
+set high = 31
+set low_current = -1
+set high_current = -1
+repeat 5
+  let middle = floor(($low + $high)/2)
+  set middle = "$&middle"
+  alter vcode dc = $middle
+  op
+  let current = -i(vread)
+  set current = "$&current"
+  if current < 2u
+    set low = $middle
+    set low_current = $current
+  else
+    set high = $middle
+    set high_current = $current
   end
-  let index = index + 1
 end
-let i27 = isink[code27]
-set code27 = "$&code27"
-set i27 = "$&i27"
+if $low_current < 0
+  alter vcode dc = $low
+  op
+  let current = -i(vread)
+  set low_current = "$&current"
+end
+if $high_current < 0
+  alter vcode dc = $high
+  op
+  let current = -i(vread)
+  set high_current = "$&current"
+end
+if abs($low_current - 2u) < abs($high_current - 2u)
+  set code27 = $low
+  set i27 = $low_current
+else
+  set code27 = $high
+  set i27 = $high_current
+end
+echo "code at 27 C: $code27"
 alter vcode dc = $code27
 option temp=-20
 op

@@ -44,7 +44,7 @@ def timeline():
     names = {"trim_clock_first": t.TRIM_CLOCK_FIRST, "trim_clock_period": t.TRIM_CLOCK_PERIOD,
              "trim_clock_count": t.TRIM_CLOCK_COUNT, "code_capture": t.CODE_CAPTURE,
              "read_start": t.READ_START, "row": t.ROW, "sink_from": t.SINK_WINDOW[0],
-             "sink_to": t.SINK_WINDOW[1]}
+             "sink_to": t.SINK_WINDOW[1], "stop": t.STOP}
     return [f".csparam {name} = {value:.9g}" for name, value in names.items()]
 
 
@@ -61,6 +61,7 @@ def stimulus():
     lines += pwl("shs", "shs_n", "0", pulses(row_windows((t.SHS_RISE + t.EDGE, t.SHS_FALL), starts)))
     lines += pwl("rst", "rst_n", "0", pulses(row_windows((t.RST_RISE, t.RST_FALL), starts)))
     lines += pwl("shr", "shr_n", "0", pulses(row_windows((t.SHR_RISE + 2 * t.EDGE, t.SHR_FALL), starts)))
+    lines += pwl("pace", "pace_gate", "0", pulses(row_windows((t.SEL_RISE + t.EDGE, t.SEL_RISE + t.PACE_SPAN), starts)))
 
     reset = [(0.0, 0.0), (t.RESET_RELEASE, 1.0), (t.POWER_DOWN, 0.0), (t.POWER_UP + t.RAMP + 2 * t.US, 1.0)]
     lines += pwl("reset", "reset_n_n", "0", levels(reset))

@@ -49,10 +49,11 @@ xsamp col shs shr out_signal out_reset ibuf vdd 0 sampler
 xload_s out_signal 0 cap_cmim w=25.82u l=25.82u
 xload_r out_reset 0 cap_cmim w=25.82u l=25.82u
 
-* Without a shunt at every node and more iterations the operating point fails at some line levels
-* and falls back to a transient one, which leaves the photodiode far from its level. The unused
-* diode segments' floating drains need the shunt at 1e10 ohm at fast_hot; it takes 50 pA from vbias.
-.option rshunt=1e10 itl1=1000
+* Without a shunt at every node the operating point fails at some line levels and falls back to a
+* transient one, which leaves the photodiode far from its level. The unused diode segments' floating
+* drains need the shunt at 1e10 ohm at fast_hot; it takes 50 pA from vbias. Newton's method alone
+* does not converge on the bias, so each level's operating point goes straight to gmin stepping.
+.option rshunt=1e10 noopiter
 
 .control
 save i(vcol) v(vbias) v(pd)

@@ -33,9 +33,10 @@ vread read 0 {read_level}
 rtester test_sense 0 250k
 xibuf ibuf ibuf vdd vdd sg13_hv_pmos w=1.5u l=6u ng=1 as=0.9p ad=0.9p ps=4.2u pd=4.2u
 
-* Without a shunt at every node and more iterations an operating point here can fail and fall back
-* to a transient one.
-.option rshunt=1e12 itl1=1000
+* Without a shunt at every node an operating point here can fail and fall back to a transient one.
+* Newton's method alone does not converge on the bias, so an operating point goes straight to gmin
+* stepping.
+.option rshunt=1e12 noopiter
 
 .control
 save i(vread) v(code)

@@ -28,9 +28,9 @@ rcode0 code_in0 0 10k
 save time v(test_sense) v(vdd_core) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error)
 + v(xcolumn.trim_mode) v(xcolumn.decision) i(vsink_meter)
 
-* through the second row after the trim, whose read measures the sink
-let stop = read_start + 2 * row + 1e-6
-tran 20n $&stop
+* through the sink's window in the second row after the trim, with the step capped only in the waits
+let trim_stop = read_start + row + sink_to + 50e-9
+tran 20n $&trim_stop 0 1u
 
 * code just before each rising edge of trim_clk, test_sense just before each strobe
 let step = 1

@@ -319,3 +319,72 @@ D5, D6, D8's macro row and D9 belong to the column macro, which is not drawn yet
      - The half unit is one 12 um device over two slots with a mirrored 12 um dummy. Bit 0 sits one row
        pitch (1.5 um) above the array's centre and the end-check unit one pitch below it.
      - signoff/bias.toml's LVS and trim_monotonic_mismatch with the drawn bias (exist).
+
+Review of the drawn blocks
+--------------------------
+
+The bias, the comparator and the level shifter as drawn were read as netlists, layout scripts, extracted
+netlists and documents, with a CI run on a clean clone and a rerun of the read at 1, 2, 4 and 8 uA on all six
+extracted cells. E1, E2, E4 and E6 belong to the folded bias and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The model's line deck holds the photodiode through 1 Gohm against a 1e10 ohm shunt on every node,
+       so its operating point puts pd 0.69 V below the read level (typical), and the model's capacitance and
+       bootstrap tables are taken with the follower off its read bias.
+     - Medium
+     - Open. Every node of the bias gets a DC path on every range, so the deck needs no shunt, and the
+       bench stops when v(pd) is more than 1 mV from the read level.
+     - The model bench's operating-point check and model_readout_sweep (not yet).
+   * - E2
+     - The drawn bias puts 180 fF of wiring on vbias, 36.6 fF of it to gate_p and 32.2 fF to ihalf, so
+       the read at 8 uA (0.389 us) is again slower than at 4 uA (0.363 us, typical).
+     - Medium
+     - Open. A vss line between vbias and ihalf and vbias on the track nearest the drains, with an own row
+       holding the read at 8 uA no slower than at 4 uA.
+     - That row and model_readout_sweep (not yet).
+   * - E3
+     - The kit's PCell library writes fixed-name files into the system temp directory, so two KLayout runs
+       at once delete each other's files and signoff's side-by-side fault builds fail at random.
+     - Medium
+     - Every KLayout run of the Makefile (layout, kit rules, layout plots) takes a temp directory of its own
+       under build/. The model bench measures each read's readout once, from its waveform, so a fault that
+       reshapes the line is a missed row and no error. With gate_return the model's error at 2 uA is 52% at
+       typical (model bench, every block extracted).
+     - Both fault builds in CI, and ``make -j layout`` (exist).
+   * - E4
+     - The datasheet's list of devices that hold vdd across their oxide while idle misses the bias's
+       pull-downs and range inverter, the comparator's reset switches, output inverters and latch, and the
+       level shifter's output stage.
+     - Low
+     - Open. Every such device, by block, in the datasheet.
+     - The datasheet's voltage-stress section (not yet).
+   * - E5
+     - A clean clone's CI took 40.7 min on 8 cores and about 281 CPU-min, more than a 2-core machine
+       finishes inside CI's 120 min.
+     - High
+     - The trim and offset benches cap their step only where they measure, the column bench reads two
+       frames an exposure (three for the first, dark one) over nine exposures with its step held fine only
+       while the line settles, the dac bench finds the 27 C code by bisection, and the dac and model decks
+       go straight to gmin stepping. .ci/run prints its wall and CPU time.
+     - .ci/run on a clean clone (exists).
+   * - E6
+     - The drawn bias is 238.8 um wide, so a macro that stacks the blocks is 239 um wide, 34 pixel pitches.
+     - Medium
+     - Open. The bias folded into rows no wider than 80 um with the plan's matching.
+     - signoff's area figure and the macro's LEF (not yet).
+   * - E7
+     - ``make column`` on a fresh clone stops because the target does not build the layouts that its
+       configuration lists.
+     - Medium
+     - The column, trim and trim-ends targets build the layouts, like every target that runs a
+       configuration with layout keys.
+     - ``make column`` on a fresh clone (exists).

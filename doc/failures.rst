@@ -230,3 +230,52 @@ unused diode segment's drain now floats between its open switch and its off devi
 of an open pair of switches. Node sets on those nodes did not help. The deck's shunt on every node is now
 1e10 ohm instead of 1e12 ohm, which takes about 50 pA from vbias, and the operating point converges on every
 range (model bench, fast_hot, extracted cells).
+
+Model bench stopping on its own readout cross-check under the gate_return fault
+-------------------------------------------------------------------------------
+
+The model bench measured each transistor read twice, once in the read deck's control section and once from
+its waveform in Python, and stopped when the two disagreed by more than 1 ns. Under the gate_return fault the
+line's shape changed and the two gave 0.8844 and 0.8794 us at typical (every block extracted), so the fault
+ended in an error instead of a missed row. The readout and the line's swing are now measured once, from the
+waveform. With the fault the model's error at 2 uA is 52% at typical (model bench, every block extracted),
+and without it every figure of the bench is unchanged.
+
+Column readout read short at a 50 ns time step
+----------------------------------------------
+
+With the column bench's step capped at 50 ns, gear integration let the line settle a few tenths of a
+millivolt too fast in the tail that the 0.25 mV band judges, and the readout came out 8% short. At slow_hot
+(every block extracted) the worst dark read gave 0.510 us at a 50 ns cap, 0.555 us at 10 ns and 0.556 us at
+8 ns, and a 1 us cap with no other control gave 0.504 us. The column bench now holds the step near 8 ns for
+1.3 us from each sel rise with a 2 MHz tone on an isolated capacitor, and caps it at 1 us elsewhere. The
+readout rose from 0.512 to 0.554 us at slow_hot (column bench). The model bench's read deck already ran at a
+5 ns cap.
+
+Offset held level drifting with the time step
+---------------------------------------------
+
+The held outputs droop through the sampling switches while they wait to be read, and the offset bench's
+dark offset at typical (every block extracted) read 11.311 mV at a 5 ns step cap, 11.267 mV at 20 ns,
+11.197 mV at 50 ns and 10.755 mV at 1 us. The bench now caps the step at 20 ns, which runs four times faster
+than at 5 ns and moves the offset by 0.04 mV, against a mismatch sigma of 1.3 mV.
+
+Operating points of the bias through gmin stepping
+--------------------------------------------------
+
+Newton's method alone did not converge on the bias from any start, at any code, so every operating point
+and every point of a code sweep ended in gmin stepping after its own failed iterations. The dac bench took
+about 350 iterations a point, 24,600 in all (typical, every block extracted). The dac and model decks now
+go straight to gmin stepping (``.option noopiter``), and the dac bench finds the 27 C code by bisection on
+the monotonic DAC in five to seven operating points instead of a second 32-code sweep. The dac bench runs in
+19 s instead of 36 s with the same figures, and the model's line deck in 7 s instead of 54 s with the same
+waveform to 1 part in 10^6 (typical, every block extracted).
+
+Stress time per row following the staircase's length
+----------------------------------------------------
+
+The column bench's stress_over_us_per_row is the time that a sel-level clock spends more than 3.3 V across a
+device's oxide, over every row of the staircase, divided by the number of rows. With the staircase cut from
+31 to 21 rows the dark and bright rows weigh differently, and the figure moved from 0.271 to 0.301 us a row at
+typical (column bench, every block extracted) with the peak voltage
+unchanged. It is reported, and no row judges it.

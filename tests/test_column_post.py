@@ -233,5 +233,6 @@ def test_stimulus_refuses_overlapping_pulses():
 
 
 def test_deck_runs_to_the_end_of_the_timeline():
-    deck = (Path(__file__).resolve().parents[1] / "benches" / "column.sp").read_text()
-    assert f"tran 20n {t.STOP / t.US:g}u" in deck
+    benches = Path(__file__).resolve().parents[1] / "benches"
+    assert "tran 20n $&stop " in (benches / "column.sp").read_text()
+    assert f".csparam stop = {t.STOP:.9g}" in (benches / "column_stimulus.inc").read_text().splitlines()
