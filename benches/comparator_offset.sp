@@ -28,8 +28,7 @@ xload decision_buf decision vdd_core 0 sg13g2_buf_1
 
 .control
 * Each trial starts settled at its level and strobes twice, and the second decision counts,
-* so the latch has held a decision and the pin has taken one kick before the one judged. The
-* step follows the truncation error across the strobes, and its cap shapes only the waits.
+* so the latch has held a decision and the pin has taken one kick before the one judged.
 let search_from = 0.4
 let search_to = 0.6
 let halvings = 14
@@ -39,7 +38,7 @@ let index = 0
 while index lt 2
   let level = search_from + index * (search_to - search_from)
   alter vsense dc = $&level
-  tran 10n 28.5u 0 1u
+  tran 10n 28.5u 0 10n
   meas tran judged find v(decision) at=$&judge_at
   meas tran core find v(vdd_core) at=$&judge_at
   let decision_at[index] = judged gt core / 2
@@ -56,7 +55,7 @@ if found
   while step lt halvings
     let level = (low + high) / 2
     alter vsense dc = $&level
-    tran 10n 28.5u 0 1u
+    tran 10n 28.5u 0 10n
     meas tran judged find v(decision) at=$&judge_at
     meas tran core find v(vdd_core) at=$&judge_at
     if judged gt core / 2

@@ -279,3 +279,11 @@ device's oxide, over every row of the staircase, divided by the number of rows. 
 31 to 21 rows the dark and bright rows weigh differently, and the figure moved from 0.271 to 0.301 us a row at
 typical (column bench, every block extracted) with the peak voltage
 unchanged. It is reported, and no row judges it.
+
+Comparator offset bench stopping at a strobe with a coarse step
+---------------------------------------------------------------
+
+With its step capped at 1 us instead of 10 ns, the comparator offset bench stopped with a time step too
+small on the reference pin at the first strobe of one trial, at typical and in one of 30 mismatch samples
+(CI run at ed63d7a, drawn comparator), and a 100 ns cap still stopped that sample. The cap is back at 10 ns,
+where every run of the last CI before the change completed.
