@@ -269,11 +269,10 @@ Rows
 
 Every row of the specification and the project's own rows, with the figure at each corner, from the
 configurations signoff/butcolumn.toml and, for the rows marked with a cell, that cell's own configuration.
-In the source column, "extracted core" means that the pixel, the sink and the sampler were simulated from
-their extracted layouts (wiring capacitance) and the other blocks from their schematics, "extracted" and a
-cell that the bench held that cell extracted and the rest as schematics, "schematic" that the bench holds
-no drawn cell, and "model against extracted core" that the figure compares the real-number model with
-those transistors. The logic and flow rows run once with no analog corner, and their figures stand under
+In the source column, "extracted cells" means that all six analog blocks were simulated from their
+extracted layouts (wiring capacitance), "extracted" and a cell that the bench held that cell extracted and
+the rest as schematics, and "model against extracted cells" that the figure compares the real-number model
+with those transistors. The logic and flow rows run once with no analog corner, and their figures stand under
 typical, where they are judged. Mismatch runs use fixed seeds. Every row is met.
 
 .. include:: results.rst
@@ -493,9 +492,10 @@ Soft-reset lag
 
 Soft reset, 1 us long (rst from 3.2 to 4.2 us of the row), returns the photodiode only part of the way
 after a bright frame, which is the known cost of soft reset in a 3T pixel. The first frame after a step
-from dark to a 200 mV exposure reads low by 30.5% at typical, 18.2% at slow_cold, 23.0% at slow_hot and
-43.8% at fast_hot (lag_pct, column bench). Steady exposures read correctly, and the gain and swing rows
-are taken on the last of three repeated frames of each exposure. A flushed reset (hard, then soft) would
+from dark to a 200 mV exposure reads low by 30.3% at typical, 18.1% at slow_cold, 22.8% at slow_hot and
+43.5% at fast_hot (lag_pct, column bench, CI run at b7fc166, every block extracted). Steady exposures read correctly, and the gain and swing rows
+are taken on the second of two repeated frames of each exposure (the third of three for the first, dark
+exposure), where a further frame moves the held signal by less than 0.2 mV. A flushed reset (hard, then soft) would
 remove the lag and is not part of this design.
 
 Read noise

@@ -249,8 +249,9 @@ millivolt too fast in the tail that the 0.25 mV band judges, and the readout cam
 (every block extracted) the worst dark read gave 0.510 us at a 50 ns cap, 0.555 us at 10 ns and 0.556 us at
 8 ns, and a 1 us cap with no other control gave 0.504 us. The column bench now holds the step near 8 ns for
 1.3 us from each sel rise with a 2 MHz tone on an isolated capacitor, and caps it at 1 us elsewhere. The
-readout rose from 0.512 to 0.554 us at slow_hot (column bench). The model bench's read deck already ran at a
-5 ns cap.
+readout went from 0.513, 0.390, 0.512 and 0.503 us to 0.515, 0.412, 0.554 and 0.508 us at typical,
+slow_cold, slow_hot and fast_hot (column bench, signoff runs at 409d464 and the CI run at b7fc166). The model
+bench's read deck already ran at a 5 ns cap.
 
 Offset held level drifting with the time step
 ---------------------------------------------
@@ -277,7 +278,7 @@ Stress time per row following the staircase's length
 The column bench's stress_over_us_per_row is the time that a sel-level clock spends more than 3.3 V across a
 device's oxide, over every row of the staircase, divided by the number of rows. With the staircase cut from
 31 to 21 rows the dark and bright rows weigh differently, and the figure moved from 0.271 to 0.301 us a row at
-typical (column bench, every block extracted) with the peak voltage
+typical and from 0.319 to 0.376 us at fast_hot (column bench, every block extracted), with the peak voltage
 unchanged. It is reported, and no row judges it.
 
 Comparator offset bench stopping at a strobe with a coarse step

@@ -29,54 +29,62 @@ logic's bench and flow.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone with an empty HOME at commit 0aacdaf,
-which ended SIGNOFF PASS for every configuration: butcolumn, and pixel, sink and sampler for the drawn
-cells. Each figure is the worst over the four corners (typical, slow_cold, slow_hot, fast_hot) unless the
-row names one, with the pixel, the sink and the sampler simulated from their extracted layouts and the other
-blocks from their schematics. That run came before the bias, the comparator and the level shifter were
-drawn and before unused vbias segments had their gates taken off vbias, so the readout figures on ranges 10
-and 11 and every figure with the bias, comparator or level shifter extracted are not yet in this table. The
-datasheet gives every row at each corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone with an empty HOME at commit b7fc166,
+which ended SIGNOFF PASS for every configuration: butcolumn, and bias, comparator, level_shift, pixel,
+sampler and sink for the drawn cells. Each figure is the worst over the four corners (typical, slow_cold,
+slow_hot, fast_hot) unless the row names one, with all six analog blocks simulated from their extracted
+layouts and the logic's standard-cell buffers from the kit's SPICE. The datasheet gives every row at each
+corner.
 
 | row | limit | figure | bench |
 |---|---|---|---|
-| readout time, select to line within 0.25 mV, trimmed 2 uA | at most 1.2 us | 0.517 us (slow_hot); 0.391 to 0.407 us in 10 mismatch samples at slow_cold | column |
-| linear differential swing, 2.7 V, slow, -20 C | at least 0.3 V | 0.781 V; 0.775 to 0.793 V in 10 mismatch samples | column |
+| readout time, select to line within 0.25 mV, trimmed 2 uA | at most 1.2 us | 0.554 us (slow_hot); 0.410 to 0.420 us in 10 mismatch samples at slow_cold | column |
+| linear differential swing, 2.7 V, slow, -20 C | at least 0.3 V | 0.780 V; 0.774 to 0.793 V in 10 mismatch samples | column |
 | gain over a 200 mV photodiode drop | 0.7 to 1.0 | 0.790 (slow_hot) to 0.848 (fast_hot) | column |
-| column bias after trim | 1.9 to 2.1 uA | 1.991 to 2.026 uA; 1.943 to 2.000 uA in 10 mismatch samples at slow_cold | column |
-| trim code monotonic, smallest step over mean step | at least 0% | 99.8%; 72.9% in 30 mismatch samples at slow_cold | dac |
-| sink current between reads | at most 10 nA | 3.91 nA (slow_hot) | column |
-| bias start-up after a 10 us ramp | at most 5 us | 1.71 us (slow_cold) | startup |
+| column bias after trim | 1.9 to 2.1 uA | 1.991 to 2.026 uA; 1.959 to 1.993 uA in 10 mismatch samples at slow_cold | column |
+| trim code monotonic, smallest step over mean step | at least 0% | 99.9%; 66.6% in 30 mismatch samples at slow_cold | dac |
+| sink current between reads | at most 10 nA | 4.04 nA (slow_hot) | column |
+| bias start-up after a 10 us ramp | at most 5 us | 2.33 us (slow_cold) | startup |
 | self-biased loop, peak return ratio | at most 0.9 | 0.401 | bias_loop |
-| offset sigma after sampling, before trim, 30 samples at typical | at most 3 mV | 1.30 mV | offset |
+| offset sigma after sampling, before trim, 30 samples at typical | at most 3 mV | 1.68 mV | offset |
 | column power, mean over a 10 us row, typical | at most 160 uW | 65.7 uW | column |
-| model readout against transistors at 2 uA | within 15% | 5.5 to 7.2% | model |
-| model readout against transistors at 1, 2, 4, 8 uA, typical | within 15% | 6.7% | model |
+| model readout against transistors at 2 uA | within 15% | 4.2 to 6.3% | model |
+| model readout against transistors at 1, 2, 4, 8 uA, typical | within 15% | 12.9% | model |
 | trim logic bench, 8079 cases | no failure | 0 | logic |
 | reset test in Icarus | no unknown output | 0 | logic |
 | setup and hold slack, slow and fast libraries, 5% derate | at least 0 ns | 1759 ns and 0.178 ns | flow |
 | routing and DRC violations | none | 0 | flow |
 | stretch: read noise, estimate from .noise with reset and sampled kT/C | at most 450 uV | 431 uV | noise |
-| stretch: energy per row at 2 uA over 8 uA (model), typical | below 1 | 0.303 (0.29 to 0.31 at the other corners) | model |
+| stretch: energy per row at 2 uA over 8 uA (model), typical | below 1 | 0.303 | model |
 
 The project's own rows (stored-code bias, bias in the 200 mV read, buffer and bias supply currents, the
-code's reach, bias after trim in mismatch, the level shifters at crossed supplies and the sink current on
-each range) are all met, and are in the datasheet. The four planted faults are caught: a cut start-up path
-by the startup row, the sink's source drawn to vss by LVS, a strobe on the wrong phase of trim_clk by the
-logic bench, and the sink's one-shot firing at sel rise by the model's agreement at 2 uA (38 to 46% over the corners, model bench, extracted core).
+code's reach, bias after trim in mismatch, the level shifters at crossed supplies, the sink current on
+each range, and the comparator's offsets) are all met, and are in the datasheet. The four planted faults
+are caught: a cut start-up path by the startup row (6.0 to 25 us), the sink's source drawn to vss by LVS, a
+strobe on the wrong phase of trim_clk by the logic bench (8078 misses), and the sink's one-shot firing at
+sel rise by the model's agreement at 2 uA (50.8 to 58.5% over the corners, model bench, every block
+extracted).
+
+The readout is taken with the column bench's step held near 8 ns while the line settles. Before
+ed63d7a the bench capped its step at 50 ns, which let the line settle too fast and read the readout up to 8%
+short (0.512 against 0.554 us at slow_hot); the design failures log gives the step study.
 
 ## Run times
 
-`.ci/run` on a fresh clone took 15.5 minutes on 8 cores (104 CPU-minutes, nearly all of it in `signoff
-run`). The model bench takes about one CPU-minute a corner, the logic bench 20 s and the flow about two
-minutes.
+`.ci/run` on a fresh clone at b7fc166 took 31 minutes on 8 cores: `make test` ran for 30.6 minutes and
+used 185 CPU-minutes (184 user, 1 system). That is above the 30 minutes and 150 CPU-minutes aimed at, and
+below the 40.7 minutes and about 281 CPU-minutes of the benches alone before. At 185 CPU-minutes a machine
+with 2 cores needs at least 93 minutes, inside CI's 120; no run was made on 2 cores. The column bench is
+most of it, 14 runs that each took about 7.5 minutes of wall time under full load; each dac run took about
+20 s, each trim run about 1.7 minutes and each corner of the model bench about 1.7 minutes.
 
 ## Open items
 
 The pending list, signoff/pending, which CI prints, holds what is not built: the column macro (the six
 drawn blocks wired into one cell with its LEF, an abutted pair and its own configuration; the trim logic is
-judged from its RTL and its routed block), and one tool item, the extraction leaving the sink delay resistor's body as a floating node. These properties of
-the design are stated in the datasheet:
+judged from its RTL and its routed block), and one tool item, the extraction leaving the sink delay
+resistor's body as a floating node. CI's time is above its aim (see Run times). These properties of the
+design are stated in the datasheet:
 
 - Gate oxide at 3.6 V. Devices that see a vdd-level clock or hold vdd across their oxide while idle exceed
   the kit's 3.3 V rating at the top of the supply range.
