@@ -26,8 +26,8 @@ rcheck check_high 0 5k
 xbias vdd 0 code4 code3 code2 code1 code0 check_high range1 range0 vbias ihalf ibuf bias
 
 * The operating point starts from the running state, not the zero-current one. Newton's method
-* alone does not converge on this bias from any start, so every operating point goes straight to
-* gmin stepping.
+* alone converges on this bias neither from a cold start nor from the previous code's solution, so
+* every operating point goes straight to gmin stepping.
 .option noopiter
 .nodeset v(xbias.gate_n)=0.55 v(xbias.gate_p)={vdd-0.9} v(xbias.start)={vdd}
 
@@ -94,7 +94,8 @@ echo "range11_ua = $&range11_ua"
 alter vrange1 dc = 0
 
 * The code nearest 2 uA at 27 C, held at both ends of the range. The DAC is monotonic, so
-* bisection finds the codes either side of 2 uA in five operating points where a sweep takes 32.
+* bisection finds the codes either side of 2 uA in five to seven operating points where a sweep
+* takes 32.
 option temp=27
 set low = 0
 set high = 31

@@ -52,7 +52,8 @@ xload_r out_reset 0 cap_cmim w=25.82u l=25.82u
 * Without a shunt at every node the operating point fails at some line levels and falls back to a
 * transient one, which leaves the photodiode far from its level. The unused diode segments' floating
 * drains need the shunt at 1e10 ohm at fast_hot; it takes 50 pA from vbias. Newton's method alone
-* does not converge on the bias, so each level's operating point goes straight to gmin stepping.
+* does not converge on the bias from a cold start, so each level's operating point goes straight to
+* gmin stepping.
 .option rshunt=1e10 noopiter
 
 .control

@@ -34,8 +34,8 @@ rtester test_sense 0 250k
 xibuf ibuf ibuf vdd vdd sg13_hv_pmos w=1.5u l=6u ng=1 as=0.9p ad=0.9p ps=4.2u pd=4.2u
 
 * Without a shunt at every node an operating point here can fail and fall back to a transient one.
-* Newton's method alone does not converge on the bias, so an operating point goes straight to gmin
-* stepping.
+* Newton's method alone does not converge on the bias from a cold start, so an operating point goes
+* straight to gmin stepping.
 .option rshunt=1e12 noopiter
 
 .control

@@ -49,7 +49,7 @@ rshr shr_src shr 2k
 .save v(out_signal) v(out_reset) v(col) i(vsink_meter)
 .control
 * The held levels droop through the switches while they wait to be read, and a 20 ns cap on the
-* step integrates that droop to within 0.05 mV of a 5 ns one.
+* step integrates that droop to within 0.07 mV of a 5 ns one.
 tran 5n 31u 0 20n
 meas tran isink find i(vsink_meter) at=24.9u
 meas tran vs find v(out_signal) at=30.9u

@@ -259,13 +259,15 @@ Offset held level drifting with the time step
 The held outputs droop through the sampling switches while they wait to be read, and the offset bench's
 dark offset at typical (every block extracted) read 11.311 mV at a 5 ns step cap, 11.267 mV at 20 ns,
 11.197 mV at 50 ns and 10.755 mV at 1 us. The bench now caps the step at 20 ns, which runs four times faster
-than at 5 ns and moves the offset by 0.04 mV, against a mismatch sigma of 1.3 mV.
+than at 5 ns and moves the offset by 0.04 to 0.07 mV (typical and six mismatch samples, CI run at
+b7fc166 against reruns at 5 ns), against a mismatch sigma of 1.68 mV.
 
 Operating points of the bias through gmin stepping
 --------------------------------------------------
 
-Newton's method alone did not converge on the bias from any start, at any code, so every operating point
-and every point of a code sweep ended in gmin stepping after its own failed iterations. The dac bench took
+Newton's method alone did not converge on the bias from a cold start, nor in a code sweep from the
+previous code's solution, so every operating point and nearly every point of the dac bench's code sweep
+ended in gmin stepping after its own failed iterations. The dac bench took
 about 350 iterations a point, 24,600 in all (typical, every block extracted). The dac and model decks now
 go straight to gmin stepping (``.option noopiter``), and the dac bench finds the 27 C code by bisection on
 the monotonic DAC in five to seven operating points instead of a second 32-code sweep. The dac bench runs in
