@@ -22,6 +22,9 @@ SHR_RISE, SHR_FALL = 4.2 * US, 7.2 * US
 EXPOSE_START, EXPOSE_END = 7.4 * US, 9.9 * US
 # the line's settling after sel rises, where the column bench holds its time step fine
 PACE_SPAN = 1.3 * US
+# from just before sel falls to just before the next row: the one-shot and the exposure, after the
+# samples are held, where the column bench relaxes its truncation error
+QUIET = (SEL_FALL - 0.05 * US, ROW - 0.05 * US)
 # sink current of a read, averaged late in the signal sample when the line has settled
 SINK_WINDOW = (2.5 * US, 2.95 * US)
 # The photodiode's 20 fF and about 7 fF of follower gate and reset-device junction: the drop per

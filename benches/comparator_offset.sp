@@ -21,6 +21,14 @@ csense inp 0 5p
 vstrobe strobe_drive 0 pulse(0 {vdd} 1u 10n 10n 12.5u 25u)
 rstrobe strobe_drive strobe 1k
 
+* ngspice has no time-varying step limit, so a 4 MHz tone on an isolated capacitor holds the step
+* near 10 ns for 0.5 us either side of each strobe edge, where a coarser step stopped the run at the
+* strobe; the waits between run at up to 100 ns
+vpace pace_gate 0 pwl(0 0 0.5u 0 0.505u 1 1.5u 1 1.505u 0 13u 0 13.005u 1 14u 1 14.005u 0
++ 25.5u 0 25.505u 1 26.5u 1 26.505u 0)
+bpace pace 0 v = v(pace_gate) * sin(6.283185 * 4e6 * time)
+cpace pace 0 1n
+
 xcomparator inp inn strobe decision vdd vdd_core 0 comparator
 xload decision_buf decision vdd_core 0 sg13g2_buf_1
 
@@ -38,7 +46,7 @@ let index = 0
 while index lt 2
   let level = search_from + index * (search_to - search_from)
   alter vsense dc = $&level
-  tran 10n 28.5u 0 10n
+  tran 10n 28.5u 0 100n
   meas tran judged find v(decision) at=$&judge_at
   meas tran core find v(vdd_core) at=$&judge_at
   let decision_at[index] = judged gt core / 2
@@ -55,7 +63,7 @@ if found
   while step lt halvings
     let level = (low + high) / 2
     alter vsense dc = $&level
-    tran 10n 28.5u 0 10n
+    tran 10n 28.5u 0 100n
     meas tran judged find v(decision) at=$&judge_at
     meas tran core find v(vdd_core) at=$&judge_at
     if judged gt core / 2

@@ -44,7 +44,8 @@ def timeline():
     names = {"trim_clock_first": t.TRIM_CLOCK_FIRST, "trim_clock_period": t.TRIM_CLOCK_PERIOD,
              "trim_clock_count": t.TRIM_CLOCK_COUNT, "code_capture": t.CODE_CAPTURE,
              "read_start": t.READ_START, "row": t.ROW, "sink_from": t.SINK_WINDOW[0],
-             "sink_to": t.SINK_WINDOW[1], "stop": t.STOP}
+             "sink_to": t.SINK_WINDOW[1], "quiet_from": t.QUIET[0], "quiet_to": t.QUIET[1],
+             "power_down": t.POWER_DOWN, "stop": t.STOP}
     return [f".csparam {name} = {value:.9g}" for name, value in names.items()]
 
 

@@ -25,6 +25,9 @@ rcode1 code_in1 0 10k
 rcode0 code_in0 0 10k
 
 .control
+* ngspice lowers trtol from 7 to 1 for any XSPICE device; the search's codes, test_sense and the sink
+* current do not move at 7, which takes half the points
+set xtrtol=7
 save time v(test_sense) v(vdd_core) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error)
 + v(xcolumn.trim_mode) v(xcolumn.decision) i(vsink_meter)
 

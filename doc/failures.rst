@@ -290,3 +290,29 @@ With its step capped at 1 us instead of 10 ns, the comparator offset bench stopp
 small on the reference pin at the first strobe of one trial, at typical and in one of 30 mismatch samples
 (CI run at ed63d7a, drawn comparator), and a 100 ns cap still stopped that sample. The cap is back at 10 ns,
 where every run of the last CI before the change completed.
+
+Truncation error tightened for the whole run by the co-simulated logic
+----------------------------------------------------------------------
+
+ngspice lowers trtol from 7 to 1 for the whole circuit whenever it holds an XSPICE device, and the column and
+trim benches hold the co-simulated trim logic and its bridges, so they took about twice the points of the same
+circuit without them. At trtol 7 throughout, the trim bench gave the same codes, test_sense within 0.01 mV and
+the sink current within 0.01% in 51 s instead of 84 s, but the column bench read the dark line 7.5 mV high,
+the lag 34.6% instead of 30.3% and the gain 0.5% high (typical, every block extracted): the photodiode's hard
+reset from its power-up level ends about 10 mV high when the step follows the looser error, and a tone that
+held the step near 16 ns across the reset, or near 0.5 ns for its first 80 ns, left 4 mV of it. The trim
+bench now runs at trtol 7, and the column bench at trtol 7 except from each sel rise to just before sel
+falls, switched by stopping and resuming the run. Its figures match the run at trtol 1 within 0.1 mV and
+0.1% at typical, slow_hot and fast_hot, except the idle current, a largest leakage value of 0.3 to 4 nA
+against 10 nA, which moved by up to 1 nA; it runs in 215 s instead of 280 s at typical.
+
+Comparator offset bench at a fixed fine step
+--------------------------------------------
+
+The comparator offset bench capped its step at 10 ns over each 28.5 us trial because a coarser cap stopped a
+run at a strobe. A 4 MHz tone on an isolated capacitor now holds the step near 10 ns for 0.5 us either side of
+each strobe edge and the cap elsewhere is 100 ns, which runs in 11 s instead of 25 s. The 30 mismatch samples
+moved by up to 0.085 mV and their sigma from 1.237 to 1.239 mV (typical, drawn comparator, CI run at b7fc166
+against a rerun). At typical, caps of 1, 3 and 5 ns with no tone all give 0.006 mV, as the tone with the
+100 ns cap does, and the tone with a 1 us cap gives 0.079 mV. A 2 ns cap with no tone gave 49.9 mV, which no
+other setting came near; that run was not looked into further.
