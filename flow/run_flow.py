@@ -1,5 +1,6 @@
 """Run the kit's OpenROAD flow on the trim search and judge the routed block."""
 
+import json
 import math
 import os
 import re
@@ -105,6 +106,17 @@ def parse_klayout_drc(text):
     return counted, density
 
 
+def parse_block_area(text):
+    """The routed block's area in um2 from the flow's final metrics."""
+    try:
+        area = float(json.loads(text)["finish__design__die__area"])
+    except (ValueError, KeyError, TypeError):
+        raise ReportError("final metrics: no readable finish__design__die__area") from None
+    if not math.isfinite(area) or area <= 0:
+        raise ReportError(f"final metrics: die area {area}")
+    return area
+
+
 def run(command, log, env):
     with open(log, "w") as stream:
         result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=env)
@@ -161,9 +173,11 @@ def main():
     print(f"routing DRC {route}, antenna nets {antenna}, KLayout {klayout} "
           f"(and {density} chip density results not counted)")
 
+    area = parse_block_area(read_report(logs / "6_report.json"))
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"violations = {route + antenna + klayout}")
+    print(f"block_area_um2 = {area:.1f}")
 
 
 if __name__ == "__main__":

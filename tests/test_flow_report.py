@@ -72,3 +72,20 @@ def test_klayout_known_answer():
 def test_klayout_garbled_fails():
     with pytest.raises(flow.ReportError):
         flow.parse_klayout_drc(case("flow_drc_garbled.lyrdb"))
+
+
+# the final metrics hold the die, core and cell areas; the block is the die
+def test_block_area_known_answer():
+    assert flow.parse_block_area(case("flow_report.json")) == 12655.1
+
+
+@pytest.mark.parametrize("text", ['{"finish__design__die__area": "n/a"}', '{"finish__design__die__area": 0}',
+                                  '{"finish__design__core__area": 5806.08}'])
+def test_bad_block_area_fails(text):
+    with pytest.raises(flow.ReportError):
+        flow.parse_block_area(text)
+
+
+def test_cut_metrics_fail():
+    with pytest.raises(flow.ReportError):
+        flow.parse_block_area(case("flow_report_cut.json"))
