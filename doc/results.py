@@ -1,14 +1,19 @@
-"""Results table of the datasheet from one signoff run of each configuration.
+"""Results tables of the datasheet from one signoff run of each configuration.
 
 python3 doc/results.py RUN_NAME [OUT_FOLDER]: reads build/signoff/NAME/spec/values.csv of each configuration
-in signoff/ and the figures that the butcolumn benches printed, and writes results.rst and reported.rst
+in signoff/, the figures that the butcolumn benches printed, signoff's figures of the drawn cells and their
+layouts in build/gds, and writes results.rst, reported.rst, cells.rst, area.rst, readout.rst and model.rst
 (generated files) naming RUN_NAME as their run.
 """
 import csv
+import json
+import math
 import re
 import sys
 import tomllib
 from pathlib import Path
+
+import klayout.db
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot"]
@@ -63,6 +68,15 @@ REPORTED = [
     ("model", "energy_8ua_pj", "energy per row at 8 uA, model (pJ)"),
 ]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+PRINTED = re.compile(r"^(\w+) = (.*?)\s*$")
+
+# drawn cells and how many of each one column holds; the pixel is one row of the array
+CELLS = {"pixel": 1, "sink": 1, "sampler": 1, "bias": 1, "comparator": 1, "level_shift": 10}
+CELL_NAMES = {"pixel": "pixel (one row of the array)", "level_shift": "level shifters"}
+FLOW_AREA = "block_area_um2"
+# sink current of each bias_range, as the model bench labels it
+CURRENTS = {"1ua": ("1 uA", "00"), "2ua": ("2 uA", "01"), "4ua": ("4 uA", "10"), "8ua": ("8 uA", "11")}
+NOT_RUN = "not run"
 
 
 class ResultsError(Exception):
@@ -198,6 +212,183 @@ def reported_rows(folder):
     return lines
 
 
+def require_positive(value, what):
+    if not math.isfinite(value) or value <= 0:
+        raise ResultsError(f"{what} is {value}, not a positive number")
+    return value
+
+
+def printed(path):
+    """Every NAME = VALUE line of a bench's log, as text."""
+    if not path.is_file():
+        raise ResultsError(f"missing {path}")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def figure_of(figures, name, path, positive=False):
+    if name not in figures:
+        raise ResultsError(f"{path} has no {name}")
+    try:
+        value = float(figures[name])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise ResultsError(f"{path}: unreadable {name} = {figures[name]}")
+    return require_positive(value, f"{path}: {name}") if positive else value
+
+
+def cell_figures(folder, cell):
+    """Signoff's area (um2) and wiring capacitance (fF) of a drawn cell."""
+    path = folder / "report.json"
+    if not path.is_file():
+        raise ResultsError(f"missing {path}")
+    try:
+        figures = json.loads(path.read_text())["figures"]
+        area, wiring = float(figures[f"{cell}.area_um2"]), float(figures[f"{cell}.wiring_fF"])
+    except (ValueError, TypeError, KeyError) as error:
+        raise ResultsError(f"{path}: no readable {cell}.area_um2 and {cell}.wiring_fF ({error!r})") from None
+    return (require_positive(area, f"{path}: {cell}.area_um2"),
+            require_positive(wiring, f"{path}: {cell}.wiring_fF"))
+
+
+def outline(path, cell):
+    """Width and height in um of the drawn cell's top cell."""
+    if not path.is_file():
+        raise ResultsError(f"missing {path}")
+    layout = klayout.db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ResultsError(f"{path} is unreadable: {error}") from None
+    if not layout.has_cell(cell):
+        raise ResultsError(f"{path} holds no cell {cell}")
+    box = layout.cell(cell).dbbox()
+    if box.empty():
+        raise ResultsError(f"{path}: cell {cell} is empty")
+    return box.width(), box.height()
+
+
+def length(value):
+    return f"{round(value, 3):g}"
+
+
+def cell_rows(runs, gds):
+    lines = []
+    for cell in CELLS:
+        area, wiring = cell_figures(runs / cell, cell)
+        width, height = outline(gds / f"{cell}.gds", cell)
+        # Signoff's area is the outline's, so a layout rebuilt from other sources than the run's
+        # shows as a mismatch.
+        if abs(width * height - area) > 1e-3 * area:
+            raise ResultsError(f"{gds / cell}.gds measures {width * height:.1f} um2, signoff's run "
+                               f"{area:.1f} um2: the layout is not the one of the run")
+        lines.append([cell, f"{area:.1f}", f"{length(width)} x {length(height)}", number(wiring)])
+    return lines
+
+
+def trim_logic_area(folder):
+    """The routed trim search's area in um2, as the flow bench printed it."""
+    path = folder / "spec" / "flow" / "typical" / "command.log"
+    return figure_of(printed(path), FLOW_AREA, path, positive=True)
+
+
+def area_rows(runs):
+    lines = []
+    total = 0.0
+    for cell, count in CELLS.items():
+        area, _ = cell_figures(runs / cell, cell)
+        total += area * count
+        lines.append([CELL_NAMES.get(cell, cell), str(count), f"{area:.1f}", f"{area * count:.1f}",
+                      f"{cell}.area_um2, signoff's {cell} configuration"])
+    logic = trim_logic_area(runs / "butcolumn")
+    total += logic
+    lines.append(["trim logic", "1", f"{logic:.1f}", f"{logic:.1f}", f"{FLOW_AREA}, flow bench (routed block)"])
+    lines.append(["column", "", "", f"{total:.1f}", "sum"])
+    return lines
+
+
+def model_logs(folder):
+    """Figures that the model bench printed at each corner."""
+    logs = {}
+    for corner in CORNERS:
+        path = folder / "spec" / "model" / corner / "command.log"
+        logs[corner] = (path, printed(path))
+    return logs
+
+
+def printed_cell(figures, name, path, needed):
+    """A positive figure, or NOT_RUN where the bench need not print it and did not."""
+    if needed or name in figures:
+        return number(figure_of(figures, name, path, positive=True))
+    return NOT_RUN
+
+
+def readout_rows(folder):
+    logs = model_logs(folder)
+    lines = []
+    for label, (current, code) in CURRENTS.items():
+        cells = [printed_cell(figures, f"transistor_{label}_us", path, corner == "typical" or label == "2ua")
+                 for corner, (path, figures) in logs.items()]
+        lines.append([f"readout at {current}, range {code} (us)", *cells])
+    ratios = [printed_cell(figures, "read_8ua_over_4ua", path, False) for path, figures in logs.values()]
+    if any(ratio != NOT_RUN for ratio in ratios):
+        lines.append(["8 uA read over 4 uA read", *ratios])
+    for label, (current, code) in CURRENTS.items():
+        # each range that a corner reads has its gate's constant
+        cells = [printed_cell(figures, f"gate_tau_{label}_ns", path, f"transistor_{label}_us" in figures)
+                 for path, figures in logs.values()]
+        if any(cell != NOT_RUN for cell in cells):
+            lines.append([f"sink gate's relaxation constant at {current}, range {code} (ns)", *cells])
+    return lines
+
+
+def model_rows(folder):
+    logs = model_logs(folder)
+    corners = []
+    for corner, (path, figures) in logs.items():
+        code = figure_of(figures, "code", path)
+        if not code.is_integer() or not 0 <= code <= 31:
+            raise ResultsError(f"{path}: code {code} is not one of 0 to 31")
+        corners.append([corner, f"{code:.0f}",
+                        number(figure_of(figures, "transistor_2ua_us", path, positive=True)),
+                        number(figure_of(figures, "model_2ua_us", path, positive=True)),
+                        number(figure_of(figures, "signed_error_2ua_pct", path)),
+                        number(figure_of(figures, "energy_ratio", path, positive=True))])
+    path, figures = logs["typical"]
+    currents = []
+    for label, (current, _) in CURRENTS.items():
+        currents.append([current,
+                         number(figure_of(figures, f"transistor_{label}_us", path, positive=True)),
+                         number(figure_of(figures, f"model_{label}_us", path, positive=True)),
+                         number(figure_of(figures, f"signed_error_{label}_pct", path))])
+    return corners, currents
+
+
+def list_table(header, lines, title=""):
+    out = [f".. list-table:: {title}".rstrip(), "   :header-rows: 1", ""]
+    for line in [header, *lines]:
+        out.append(f"   * - {line[0]}")
+        out.extend(f"     - {cell}" for cell in line[1:])
+    return out
+
+
+def render_tables(run_name, tables):
+    these = "this table" if len(tables) == 1 else "these tables"
+    out = [
+        ".. Generated by doc/results.py from the signoff run named below; do not edit by hand.",
+        "",
+        f"Every figure in {these} comes from {run_name}.",
+    ]
+    for table in tables:
+        out.extend(["", *list_table(*table)])
+    return "\n".join(out) + "\n"
+
+
 def render_reported(run_name, lines):
     header = ["figure", *CORNERS, "mismatch (fixed seeds)", "bench"]
     return render_table(run_name, header, lines)
@@ -209,39 +400,66 @@ def render(run_name, lines):
 
 
 def render_table(run_name, header, lines):
-    out = [
-        ".. Generated by doc/results.py from the signoff run named below; do not edit by hand.",
-        "",
-        f"Every figure in this table comes from {run_name}.",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-    ]
-    for line in [header, *lines]:
-        out.append(f"   * - {line[0]}")
-        out.extend(f"     - {cell}" for cell in line[1:])
-    return "\n".join(out) + "\n"
+    return render_tables(run_name, [(header, lines)])
+
+
+def render_cells(run_name, lines):
+    header = ["Cell", "Area (um2)", "Outline (um)", "Wiring capacitance (fF)"]
+    return render_table(run_name, header, lines)
+
+
+def render_area(run_name, lines):
+    header = ["Block", "In one column", "Area of one (um2)", "Area (um2)", "Source"]
+    return render_tables(run_name, [(header, lines, "Area of one column")])
+
+
+def render_readout(run_name, lines):
+    header = ["Figure (model bench, transistors)", *CORNERS]
+    return render_tables(run_name, [(header, lines, "Readout against sink current")])
+
+
+def render_model(run_name, tables):
+    corners, currents = tables
+    error = "Error, model over transistors less 1 (%)"
+    return render_tables(run_name, [
+        (["Corner", "Code", "Transistors (us)", "Model (us)", error, "Energy ratio, 2 uA over 8 uA"], corners,
+         "Model against transistors at 2 uA"),
+        (["Sink current", "Transistors (us)", "Model (us)", error], currents,
+         "Model against transistors at typical"),
+    ])
 
 
 def main(argv):
     if len(argv) < 2:
         print("usage: results.py RUN_NAME [OUT]", file=sys.stderr)
         return 2
+    run_name = argv[1]
     out = Path(argv[2]) if len(argv) > 2 else ROOT / "doc"
     runs = ROOT / "build" / "signoff"
-    try:
-        lines = []
-        for config in CONFIGS:
-            lines.extend(table_rows(config, runs / config))
-        reported = reported_rows(runs / "butcolumn")
-    except ResultsError as error:
-        print(f"results: {error}", file=sys.stderr)
-        return 1
-    (out / "results.rst").write_text(render(argv[1], lines))
-    (out / "reported.rst").write_text(render_reported(argv[1], reported))
-    print(f"wrote {out / 'results.rst'} and {out / 'reported.rst'}")
-    return 0
+    column = runs / "butcolumn"
+    files = {
+        "results.rst": lambda: render(run_name, [line for config in CONFIGS
+                                                 for line in table_rows(config, runs / config)]),
+        "reported.rst": lambda: render_reported(run_name, reported_rows(column)),
+        "cells.rst": lambda: render_cells(run_name, cell_rows(runs, ROOT / "build" / "gds")),
+        "area.rst": lambda: render_area(run_name, area_rows(runs)),
+        "readout.rst": lambda: render_readout(run_name, readout_rows(column)),
+        "model.rst": lambda: render_model(run_name, model_rows(column)),
+    }
+    failed = False
+    for name, make in files.items():
+        try:
+            text = make()
+        except ResultsError as error:
+            # A table that this run cannot give is removed, so that none from an older run stays
+            # beside the others.
+            print(f"results: {name} not written: {error}", file=sys.stderr)
+            (out / name).unlink(missing_ok=True)
+            failed = True
+            continue
+        (out / name).write_text(text)
+        print(f"wrote {out / name}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
