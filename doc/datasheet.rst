@@ -215,49 +215,24 @@ the last time that the line is more than 0.25 mV from its level when shs falls.
 Near its final level the line settles with the follower's source transconductance at the sink current,
 a tail constant near C UT / Ib in weak inversion (the follower's bulk is at ground), lengthened by the
 select device, moderate inversion and the photodiode's bootstrap through the follower's gate. The sink's
-gate takes part too: the line's rise lifts vbias through the sink's gate-drain capacitance, and vbias
+gate also takes part. The line's rise lifts vbias through the sink's gate-drain capacitance, and vbias
 relaxes with the diode segments in use. Each unused segment has its gate pulled to vss rather than left on
-vbias, so the kick meets only the gates in use, and vbias relaxes with 38, 38, 40 and 47 ns on ranges 00 to
-11 (model bench, typical, bias from its schematic with pixel, sink and sampler extracted). With every
-segment's gate on vbias the constants were 38, 63, 89 and 126 ns, and the 8 uA read was slower than the
-2 and 4 uA reads. The table gives the read on each range at each corner before and after that change, at
-each corner's nearest code (read deck, bias from its schematic, pixel, sink and sampler extracted).
+vbias, so that the kick meets only the gates in use.
 
-.. list-table:: Readout (us) against sink current, before and after the unused segments' gates left vbias
-   :header-rows: 1
+The table gives the readout on the transistors at each corner's code nearest 2 uA, on all four ranges at
+typical and on range 01 at the other corners, and the sink gate's relaxation constant on each range that
+the model bench fits at that corner (model bench, with the pixel, sink, bias and sampler extracted). A range
+that the bench does not read or fit at a corner is marked "not run". Whether the 8 uA read is faster than
+the 4 uA read is given by the row "8 uA read over 4 uA read" (read_8ua_over_4ua, above 1 when the 8 uA read
+is the slower) where the model bench prints it, and otherwise by the two readout rows at typical.
 
-   * - Corner
-     - 1 uA
-     - 2 uA
-     - 4 uA
-     - 8 uA
-   * - typical
-     - 0.655
-     - 0.454 to 0.428
-     - 0.448 to 0.315
-     - 0.589 to 0.300
-   * - slow_cold
-     - 0.605
-     - 0.415 to 0.400
-     - 0.406 to 0.290
-     - 0.531 to 0.276
-   * - slow_hot
-     - 0.830
-     - 0.556 to 0.541
-     - 0.496 to 0.386
-     - 0.641 to 0.346
-   * - fast_hot
-     - 0.692
-     - 0.482 to 0.454
-     - 0.492 to 0.337
-     - 0.651 to 0.321
+.. include:: readout.rst
 
-The readout time now falls at every step from 1 to 8 uA. The model follows within 4 to 8.5% at typical
-(model bench, same sources). The settling plot (settling.png) shows the error against the 0.25 mV criterion
-on a log axis.
+The model's agreement with these reads is given under Real-number model. The settling plot (settling.png)
+shows the line's error against the 0.25 mV criterion on a log axis.
 
-The sink runs at 2 uA, for power and swing. The energy per row is 0.30 of that at 8 uA, and the follower's lower gate-source voltage leaves more
-headroom for the swing.
+The sink runs at 2 uA for power and swing. Its energy per row against that at 8 uA is the energy ratio under
+Real-number model, and the follower's lower gate-source voltage at 2 uA leaves more headroom for the swing.
 The model bench's read is one row after a gate pulse, so its times differ a little from the column bench's
 readout_time, which is the worst of a staircase of exposures.
 
@@ -305,79 +280,26 @@ a 12 um dummy. The eight vbias diode segments stand in one row with a dummy at e
 resistor is the kit's PCell folded into ten stripes. In the comparator, the input pair is a cross-coupled
 quad of 10 um halves, both latch pairs, their reset switches, the output inverters and the NAND latch are
 mirrored about the centre line with out_p and out_n routed as mirror images, and the shift down to
-vdd_core sits at the bottom edge beside its rail. The level shifter is one 9.55 um by 15.9 um cell with its
-vss, vdd_core and vdd rails at the same height on both side edges.
+vdd_core sits at the bottom edge beside its rail. The level shifter is one cell with its vss, vdd_core and
+vdd rails at the same height on both side edges.
 
 The kit's KLayout deck (DRC, latch-up LU.b among it) and netgen (LVS) pass on each cell in its own
 configuration, and layout/kit_rules.py measures LU.b and the wide-metal spacing rules on each GDS in CI.
-Each drawn cell is simulated in every bench from its extracted netlist (wiring capacitance). The areas
-and wiring capacitances below are signoff's figures from the CI run at commit 0aacdaf.
+Each drawn cell is simulated in every bench from its extracted netlist (wiring capacitance). The table
+gives each cell's area and wiring capacitance as signoff measures them on its layout, and its outline from
+build/gds.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Area (um2)
-     - Outline (um)
-     - Wiring capacitance (fF)
-   * - pixel
-     - 33.5
-     - 7.06 x 4.75
-     - 3.5
-   * - sink
-     - 2930
-     - 78.55 x 37.3
-     - 204
-   * - sampler
-     - 4431
-     - 47.5 x 99.5
-     - 115
+.. include:: cells.rst
 
 Area
 ----
 
-The three drawn cells have the areas that signoff measures on their layouts. The other blocks are not
-drawn yet, and their areas are estimates: the sum of w l of their devices (MOS gates, capacitors,
-resistors), scaled by the smallest and the largest ratio of drawn area to that sum among the drawn cells
-(2.1 for the sink, 4.6 for the sampler, 6.2 for the pixel), by doc/area.py. The trim logic's area is the
-placed and routed block of the OpenROAD flow, at the flow's 30% utilisation.
+The area of one column is the sum of its drawn cells and its routed logic. Each analog cell's area is
+signoff's figure on its layout, with the pixel counted once (one row of the array) and ten level shifters.
+The trim logic's area is the block that the flow bench places and routes with the kit's OpenROAD flow at the
+flow's 30% utilisation, and would be smaller at a higher utilisation.
 
-.. list-table:: Area of one column
-   :header-rows: 1
-   :widths: 24 20 56
-
-   * - Block
-     - Area (um2)
-     - Basis
-   * - pixel
-     - 33.5
-     - drawn, 7.06 um by 4.75 um (one row of the array, counted once)
-   * - sink
-     - 2930
-     - drawn, 78.55 um by 37.3 um
-   * - sampler
-     - 4431
-     - drawn, 47.5 um by 99.5 um
-   * - bias
-     - 6300 to 18400
-     - estimate, 2962 um2 of devices
-   * - comparator
-     - 190 to 570
-     - estimate, 91 um2 of devices
-   * - level shifters (10)
-     - 280 to 820
-     - estimate, 13 um2 of devices each
-   * - trim logic
-     - 12660
-     - routed block, 112.5 um by 112.5 um, 1802 um2 of standard cells after synthesis
-   * - column
-     - 26800 to 39800
-     - sum
-
-The bias dominates the estimate, through its large weak-inversion devices and its matched DAC units.
-The trim logic's block would be smaller at a utilisation higher than the flow's 30%. The drawn areas come from
-the CI run at commit 0aacdaf (pixel.area_um2, sink.area_um2 and sampler.area_um2 in signoff's figures), and the flow's area from
-the flow bench of the same run.
+.. include:: area.rst
 
 Trim
 ----
@@ -532,59 +454,30 @@ times the charge that the follower draws while sel is high, the line's charge an
 bias, the buffers and the gate pulse are not counted.
 
 The model bench (command bench model) takes every parameter at its corner from short decks of the listed
-cells, simulated through signoff's corner header and the same netlists as the rows (the pixel, sink and
-sampler extracted): Is, VT0, n and R from a DC sweep of the pixel through its select device, the sink
+cells, simulated through signoff's corner header and the same netlists as the rows (the pixel, sink, bias
+and sampler extracted): Is, VT0, n and R from a DC sweep of the pixel through its select device, the sink
 current against code and line level and on each range, the line's capacitance, the sink gate's coupling
 and time constant and the photodiode's share from the line's AC response, and the sampler's DC transfer. It
 then reads one row on the transistors at the code nearest 2 uA (and at typical on all four ranges) and
 runs the model for the same reads.
 
-.. list-table:: Model against transistors (model bench, extracted core, the CI run at commit 0aacdaf)
-   :header-rows: 1
+The tables compare the model with the transistors at 2 uA at each corner's code, and on all four ranges at
+typical. The error is the model's readout over the transistors' less 1, so a negative error means that the
+model reads faster. The rows model_readout_2ua and model_readout_sweep judge it under Results, and
+energy_trend judges the energy ratio at typical. The model's energy per row at 2 and 8 uA is given under
+Reported figures (energy_2ua_pj and energy_8ua_pj).
 
-   * - Corner
-     - Code
-     - Transistors (us)
-     - Model (us)
-     - Error (%)
-     - Energy ratio, 2 uA over 8 uA
-   * - typical
-     - 12
-     - 0.454
-     - 0.484
-     - 6.7
-     - 0.303
-   * - slow_cold
-     - 24
-     - 0.415
-     - 0.445
-     - 7.2
-     - 0.286
-   * - slow_hot
-     - 12
-     - 0.556
-     - 0.590
-     - 6.1
-     - 0.290
-   * - fast_hot
-     - 3
-     - 0.482
-     - 0.509
-     - 5.5
-     - 0.310
+.. include:: model.rst
 
-At typical the model's energy per row is 64.8 pJ at 2 uA and 213.8 pJ at 8 uA. The remaining error of about
-+6% at 1 and 2 uA comes from the constant select resistance, with which the model's current is low in the
-first 20 ns. ``make model-records`` runs the model over the whole swing at each corner: a gain at 200 mV of
-0.834, 0.816, 0.806 and 0.843 and a linear swing of at least 1.00 V, 0.773 V, 0.881 V and at least 1.01 V at
-typical, slow_cold, slow_hot and fast_hot (against 0.835, 0.807, 0.790 and 0.848 and 0.781 V at slow_cold
-from the column bench). With one slope factor the model's transfer is a straight line until the sink leaves
-saturation.
+``make model-records``, which runs outside CI, runs the model over the whole swing at each corner and writes
+its gain at 200 mV and its linear swing to build/records/transfer_summary.csv, to be set beside the column
+bench's linear_swing row. With one slope factor the model's transfer is a straight line until the sink
+leaves saturation.
 
 The planted fault gate_return fires the sink's one-shot at sel rise instead of after sel falls, in the
 schematic and the layout, so the gate returns from vdd during the read. The model, which cannot know it,
-then misses the transistor readout by 38 to 46% over the corners, and the row model_readout_2ua fails
-(model bench, extracted core, in the faults check of the CI run at commit 0aacdaf).
+then misses the transistor readout by 50.8 to 58.5% over the corners, and the row model_readout_2ua fails
+(faults check of the CI run at b7fc166).
 
 Trim logic
 ----------
