@@ -32,12 +32,13 @@ RANGE_PMOS = [
     ("xr0p", "pmosHV", mos("1u", "0.6u"), "vdd range0_n", "range0"),
 ]
 
-# range inverters, segment gate pull-downs and switches, drain switches, the segment row, dac switches
+# range inverters, segment gate pull-downs and switches, the segment row, dac switches
 SWITCH_NMOS = [
     ("xr1n", "nmosHV", mos("0.5u", "0.6u"), "vss range1_n", "range1"),
     ("xr0n", "nmosHV", mos("0.5u", "0.6u"), "vss range0_n", "range0"),
     ("xo2a", "nmosHV", mos("0.5u", "0.6u"), "gate2 off2_mid", "range1"),
     ("xo2b", "nmosHV", mos("0.5u", "0.6u"), "off2_mid vss", "range0"),
+    ("xo2c", "nmosHV", mos("0.5u", "0.6u"), "vss off2_mid", "range1_n"),
     ("xo34", "nmosHV", mos("0.5u", "0.6u"), "vss gate34", "range1"),
     ("xo58a", "nmosHV", mos("0.5u", "0.6u"), "gate58 vss", "range1"),
     ("xo58b", "nmosHV", mos("0.5u", "0.6u"), "vss gate58", "range0"),
@@ -46,11 +47,7 @@ SWITCH_NMOS = [
     ("xp34", "nmosHV", mos("0.5u", "0.6u"), "gate34 vbias", "range1_n"),
     ("xp58a", "nmosHV", mos("0.5u", "0.6u"), "vbias gate58_mid", "range1_n"),
     ("xp58b", "nmosHV", mos("0.5u", "0.6u"), "gate58_mid gate58", "range0_n"),
-    ("xg2a", "nmosHV", mos("1u", "0.6u"), "seg2 vbias", "range1_n"),
-    ("xg2b", "nmosHV", mos("1u", "0.6u"), "vbias seg2", "range0_n"),
-    ("xg34", "nmosHV", mos("1u", "0.6u"), "seg34 vbias", "range1_n"),
-    ("xg58a", "nmosHV", mos("1u", "0.6u"), "vbias seg58_mid", "range1_n"),
-    ("xg58b", "nmosHV", mos("1u", "0.6u"), "seg58_mid seg58", "range0_n"),
+    ("xp58c", "nmosHV", mos("0.5u", "0.6u"), "vss gate58_mid", "range1"),
 ]
 
 # every segment in one orientation, source on the left
@@ -58,13 +55,13 @@ SEGMENT = mos("5u", "8u")
 SEGMENTS = [
     ("segment_dummy_left", "nmosHV", SEGMENT, "vss vss", "vss"),
     ("xd1", "nmosHV", SEGMENT, "vss vbias", "vbias"),
-    ("xd2", "nmosHV", SEGMENT, "vss seg2", "gate2"),
-    ("xd3", "nmosHV", SEGMENT, "vss seg34", "gate34"),
-    ("xd4", "nmosHV", SEGMENT, "vss seg34", "gate34"),
-    ("xd5", "nmosHV", SEGMENT, "vss seg58", "gate58"),
-    ("xd6", "nmosHV", SEGMENT, "vss seg58", "gate58"),
-    ("xd7", "nmosHV", SEGMENT, "vss seg58", "gate58"),
-    ("xd8", "nmosHV", SEGMENT, "vss seg58", "gate58"),
+    ("xd2", "nmosHV", SEGMENT, "vss vbias", "gate2"),
+    ("xd3", "nmosHV", SEGMENT, "vss vbias", "gate34"),
+    ("xd4", "nmosHV", SEGMENT, "vss vbias", "gate34"),
+    ("xd5", "nmosHV", SEGMENT, "vss vbias", "gate58"),
+    ("xd6", "nmosHV", SEGMENT, "vss vbias", "gate58"),
+    ("xd7", "nmosHV", SEGMENT, "vss vbias", "gate58"),
+    ("xd8", "nmosHV", SEGMENT, "vss vbias", "gate58"),
     ("segment_dummy_right", "nmosHV", SEGMENT, "vss vss", "vss"),
 ]
 
@@ -77,8 +74,7 @@ DAC_SWITCHES = [
 CHANNEL_A = ["range1 start", "range0 ibuf", "range1_n gate_n", "range0_n gate_p"]
 CHANNEL_B = [
     "vbias", "ihalf", "code0 bit1", "code1 bit2", "code2 bit3", "code3 bit4", "code4 bit5", "check_high",
-    "range1 gate58_mid seg2 bit0", "range0 seg34", "range1_n seg58", "range0_n", "gate2", "off2_mid gate34", "gate58",
-    "seg58_mid",
+    "range1 bit0", "range0", "range1_n", "range0_n", "gate2", "off2_mid gate34", "gate58", "gate58_mid",
 ]
 # range inputs and outputs cross from channel A to channel B on the left edge
 CROSSING = {"range1": 13.2, "range0": 13.7, "range1_n": 14.2, "range0_n": 14.7}

@@ -101,33 +101,29 @@ xr0n range0_n range0 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u 
 
 * vbias diode, segments of the sink's finger: 8, 4, 2, 1 in use for range 00, 01, 10, 11
 * A segment out of use has its gate on vss, not on vbias, so the line's kick at each read meets
-* only the gates in use and vbias relaxes faster on the higher ranges.
+* only the gates in use and vbias relaxes faster on the higher ranges. Its drain stays on vbias with
+* the device off, so no drain switch is needed and no drain floats.
 xd1 vbias vbias vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u ; one sink finger, always in
-xd2 seg2 gate2 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
-xd3 seg34 gate34 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
-xd4 seg34 gate34 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
-xd5 seg58 gate58 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
-xd6 seg58 gate58 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
-xd7 seg58 gate58 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
-xd8 seg58 gate58 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd2 vbias gate2 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd3 vbias gate34 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd4 vbias gate34 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd5 vbias gate58 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd6 vbias gate58 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd7 vbias gate58 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
+xd8 vbias gate58 vss vss sg13_hv_nmos w=5u l=8u ng=1 as=3p ad=3p ps=11.2u pd=11.2u
 
-* drain switches, drop under 1 mV at 2 uA
-xg2a vbias range1_n seg2 vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u ; seg2 out only for range 11
-xg2b vbias range0_n seg2 vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xg34 vbias range1_n seg34 vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u ; in for range 00 and 01
-xg58a vbias range1_n seg58_mid vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u ; in for range 00 alone
-xg58b seg58_mid range0_n seg58 vss sg13_hv_nmos w=1u l=0.6u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-
-* gate switches, the same logic as the drains' and carrying no dc current, so minimum size
+* gate switches, carrying no dc current, so minimum size
 xp2a vbias range1_n gate2 vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xp2b vbias range0_n gate2 vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xp34 vbias range1_n gate34 vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xp58a vbias range1_n gate58_mid vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xp58b gate58_mid range0_n gate58 vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xp58c gate58_mid range1 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u ; holds the pair's middle on range 11, where both halves are open; minimum, no dc current
 
 * gate pull-downs, the complements of the gate switches
 xo2a gate2 range1 off2_mid vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xo2b off2_mid range0 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xo2c off2_mid range1_n vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u ; holds the pair's middle on range 00, where both halves are open; minimum, no dc current
 xo34 gate34 range1 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xo58a gate58 range1 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xo58b gate58 range0 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.3p ad=0.3p ps=2.2u pd=2.2u
