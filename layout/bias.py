@@ -6,17 +6,21 @@ import pya
 
 # klayout -r does not put the script's folder on the module path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Channel, DrawError, Sheet, drop, mos, row, wire_row, write
+from drawing import Channel, DrawError, Sheet, drop, mos, rise, row, wire_row, write
 
-# beta multiplier: xm1's fingers between the two halves of xm2, a dummy at each end
-# The halves end on source_r strips and xm1 on vss strips, so they keep their own diffusions.
-BETA_ROW = [
-    ("dummy_left", "nmosHV", mos("10u", "5u"), "vss vss", "vss"),
-    ("xm2_left", "nmosHV", mos("160u", "5u", 16), " ".join(["source_r", "gate_p"] * 8 + ["source_r"]), "gate_n"),
-    ("xm1", "nmosHV", mos("40u", "5u", 4), "vss gate_n vss gate_n vss", "gate_n"),
-    ("xm2_right", "nmosHV", mos("160u", "5u", 16), " ".join(["source_r", "gate_p"] * 8 + ["source_r"]), "gate_n"),
-    ("dummy_right", "nmosHV", mos("10u", "5u"), "vss vss", "vss"),
-    ("xbuf", "nmosHV", mos("17u", "5u", 2), "vss ibuf vss", "gate_n"),
+# beta multiplier in three rows of 10 um fingers, each row ending in a dummy finger shorted to source_r
+# Rows one and three hold 12 fingers of xm2; the middle row holds four of xm2 on each side of
+# xm1's four, so xm1 sits at the common centre. xm1 ends on vss strips and xm2 on source_r, so the
+# middle row keeps three diffusions.
+XM2_ROW = ("xm2", "nmosHV", mos("140u", "5u", 14),
+           " ".join(["source_r"] * 2 + ["gate_p", "source_r"] * 6 + ["source_r"]),
+           ["source_r"] + ["gate_n"] * 12 + ["source_r"])
+BETA_MIDDLE = [
+    ("xm2_left", "nmosHV", mos("50u", "5u", 5), " ".join(["source_r"] * 2 + ["gate_p", "source_r"] * 2),
+     ["source_r"] + ["gate_n"] * 4),
+    ("xm1", "nmosHV", mos("40u", "5u", 4), "vss gate_n vss gate_n vss", ["gate_n"] * 4),
+    ("xm2_right", "nmosHV", mos("50u", "5u", 5), " ".join(["source_r", "gate_p"] * 2 + ["source_r"] * 2),
+     ["gate_n"] * 4 + ["source_r"]),
 ]
 
 RESISTOR = {"w": "1u", "l": "23.76u", "b": "9"}
@@ -32,7 +36,9 @@ RANGE_PMOS = [
     ("xr0p", "pmosHV", mos("1u", "0.6u"), "vdd range0_n", "range0"),
 ]
 
-# range inverters, segment gate pull-downs and switches, the segment row, dac switches
+BUFFER = [("xbuf", "nmosHV", mos("17u", "5u", 2), "vss ibuf vss", "gate_n")]
+
+# range inverters, segment gate pull-downs and switches, dac switches; the ones on vbias together
 SWITCH_NMOS = [
     ("xr1n", "nmosHV", mos("0.5u", "0.6u"), "vss range1_n", "range1"),
     ("xr0n", "nmosHV", mos("0.5u", "0.6u"), "vss range0_n", "range0"),
@@ -42,179 +48,270 @@ SWITCH_NMOS = [
     ("xo34", "nmosHV", mos("0.5u", "0.6u"), "vss gate34", "range1"),
     ("xo58a", "nmosHV", mos("0.5u", "0.6u"), "gate58 vss", "range1"),
     ("xo58b", "nmosHV", mos("0.5u", "0.6u"), "vss gate58", "range0"),
-    ("xp2a", "nmosHV", mos("0.5u", "0.6u"), "gate2 vbias", "range1_n"),
-    ("xp2b", "nmosHV", mos("0.5u", "0.6u"), "vbias gate2", "range0_n"),
-    ("xp34", "nmosHV", mos("0.5u", "0.6u"), "gate34 vbias", "range1_n"),
-    ("xp58a", "nmosHV", mos("0.5u", "0.6u"), "vbias gate58_mid", "range1_n"),
-    ("xp58b", "nmosHV", mos("0.5u", "0.6u"), "gate58_mid gate58", "range0_n"),
-    ("xp58c", "nmosHV", mos("0.5u", "0.6u"), "vss gate58_mid", "range1"),
-]
+    ("xp58c", "nmosHV", mos("0.5u", "0.6u"), "gate58_mid vss", "range1"),
+    ("xp58b", "nmosHV", mos("0.5u", "0.6u"), "gate58 gate58_mid", "range0_n"),
+    ("xp58a", "nmosHV", mos("0.5u", "0.6u"), "gate58_mid vbias", "range1_n"),
+    ("xp34", "nmosHV", mos("0.5u", "0.6u"), "vbias gate34", "range1_n"),
+    ("xp2b", "nmosHV", mos("0.5u", "0.6u"), "gate2 vbias", "range0_n"),
+    ("xp2a", "nmosHV", mos("0.5u", "0.6u"), "vbias gate2", "range1_n"),
+] + [(f"xs{bit}", "nmosHV", mos("1u", "0.6u"), f"vbias bit{bit}" if bit % 2 else f"bit{bit} vbias",
+      "check_high" if bit == 5 else f"code{bit}") for bit in range(6)]
 
-# every segment in one orientation, source on the left
+# The segments are turned a quarter so that the row fits the column's width: drain below, on
+# vbias, source above to the rail, gate contact on the right. The drains join along the row and
+# reach vbias by one line.
 SEGMENT = mos("5u", "8u")
-SEGMENTS = [
-    ("segment_dummy_left", "nmosHV", SEGMENT, "vss vss", "vss"),
-    ("xd1", "nmosHV", SEGMENT, "vss vbias", "vbias"),
-    ("xd2", "nmosHV", SEGMENT, "vss vbias", "gate2"),
-    ("xd3", "nmosHV", SEGMENT, "vss vbias", "gate34"),
-    ("xd4", "nmosHV", SEGMENT, "vss vbias", "gate34"),
-    ("xd5", "nmosHV", SEGMENT, "vss vbias", "gate58"),
-    ("xd6", "nmosHV", SEGMENT, "vss vbias", "gate58"),
-    ("xd7", "nmosHV", SEGMENT, "vss vbias", "gate58"),
-    ("xd8", "nmosHV", SEGMENT, "vss vbias", "gate58"),
-    ("segment_dummy_right", "nmosHV", SEGMENT, "vss vss", "vss"),
-]
-
-DAC_SWITCHES = [
-    (f"xs{bit}", "nmosHV", mos("1u", "0.6u"), f"vbias bit{bit}", "check_high" if bit == 5 else f"code{bit}")
-    for bit in range(6)
-]
+SEGMENTS = [("segment_dummy_left", "vss"), ("xd1", "vbias"), ("xd2", "gate2"), ("xd3", "gate34"),
+            ("xd4", "gate34"), ("xd5", "gate58"), ("xd6", "gate58"), ("xd7", "gate58"), ("xd8", "gate58"),
+            ("segment_dummy_right", "vss")]
+SEGMENT_PITCH = 6.6
 
 # channel tracks from the bottom up, nets on one track left to right
-CHANNEL_A = ["range1 start", "range0 ibuf", "range1_n gate_n", "range0_n gate_p"]
+CHANNEL_A1 = ["gate_n", "gate_p"]
+CHANNEL_A2 = ["gate_p", "gate_n", "start", "ibuf"]
+# vbias on the track nearest the switch row, a free track above it; vss lies between it and ihalf
 CHANNEL_B = [
-    "vbias", "ihalf", "code0 bit1", "code1 bit2", "code2 bit3", "code3 bit4", "code4 bit5", "check_high",
-    "range1 bit0", "range0", "range1_n", "range0_n", "gate2", "off2_mid gate34", "gate58", "gate58_mid",
+    "vbias", "", "range1", "range0", "range1_n", "range0_n", "off2_mid", "gate58_mid", "code0", "code1",
+    "code2", "code3", "code4", "check_high", "bit0", "bit1", "bit2", "bit3", "bit4", "bit5", "vss", "ihalf",
+    "gate2", "gate34", "gate58",
 ]
-# range inputs and outputs cross from channel A to channel B on the left edge
-CROSSING = {"range1": 13.2, "range0": 13.7, "range1_n": 14.2, "range0_n": 14.7}
 
 # gate_p array: slots of the 0.5u by 6u unit, columns along the channel, rows across it
 UNIT = mos("0.5u", "6u")
 HALF = mos("0.5u", "12u")
 UNIT_LENGTH, HALF_LENGTH = 6.68, 12.68
 PITCH_X, PITCH_Y = 7.6, 1.5
-COLUMNS, ROWS = 4, 6
+COLUMNS, ROWS = 3, 8
 # groups by drain: xm3 on gate_n, xm4 on gate_p, the thirty fixed units on vbias, bits 4 to 1
 GROUPS = [("gate_n", 11), ("gate_p", 11), ("vbias", 15), ("bit4", 8), ("bit3", 4), ("bit2", 2), ("bit1", 1)]
-# drain tracks over each column, on Metal3; gate_n runs down to channel A, the others up to channel B
-TRACKS = ["vbias", "bit4", "bit3", "bit2", "bit1", "bit0", "bit5", "ihalf", "gate_n"]
+# drain tracks over each column, on Metal3; gate_n runs down to channel A2, the others up to channel B
+# vbias has no track here: its line runs on Metal4 over the drains themselves, so no stub of it lies
+# beside a gate line and it stays two layers above them.
+TRACKS = ["gate_n", "ihalf", "bit5", "bit0", "bit1", "bit2", "bit3", "bit4"]
+SPARE_PAIRS = 4
 
 
 def array_slots():
     """Drain net of each slot (column, row) about the array's centre; None is a dummy."""
     # Bit 0 sits one row pitch (1.5 um) above the centre and the end-check unit one pitch below, the
     # nearest that two single devices can share the centre. The half unit spans slots 1 and 2 of the
-    # centre row and its matching dummy slots -2 and -1. The centre and three spare pairs are dummies.
+    # centre row and its matching dummy slots -2 and -1. The centre is a dummy.
     slots = {(0, 0): None, (0, 1): "bit0", (0, -1): "bit5", (1, 0): "ihalf", (2, 0): "spanned", (-1, 0): None,
              (-2, 0): "spanned"}
-    for column, line in ((0, 6), (-4, 6), (4, 6)):
-        slots[(column, line)] = slots[(-column, -line)] = None
 
     # Each pair of slots mirrored through the centre takes one group, handed out along the distance
     # from the centre in proportion to each group's size, so every group's centroid is the centre and
-    # each spreads over the array as the whole does.
+    # each spreads over the array as the whole does. The farthest pairs are spare dummies.
     free = [(column, line) for line in range(ROWS + 1) for column in range(-COLUMNS, COLUMNS + 1)
             if (line > 0 or column > 0) and (column, line) not in slots]
     free.sort(key=lambda spot: (math.hypot(spot[0] * PITCH_X, spot[1] * PITCH_Y), spot[1], spot[0]))
     total = sum(count for _, count in GROUPS)
-    if len(free) != total:
-        raise DrawError(f"{len(free)} slot pairs for {total} unit pairs")
+    if len(free) != total + SPARE_PAIRS:
+        raise DrawError(f"{len(free)} slot pairs for {total} unit pairs and {SPARE_PAIRS} spares")
     given = {net: 0 for net, _ in GROUPS}
-    for index, spot in enumerate(free):
+    for index, spot in enumerate(free[:total]):
         net = max(GROUPS, key=lambda group: group[1] * (index + 1) / total - given[group[0]])[0]
         given[net] += 1
         slots[spot] = slots[(-spot[0], -spot[1])] = net
+    for spot in free[total:]:
+        slots[spot] = slots[(-spot[0], -spot[1])] = None
     return slots
+
+
+def beta_row(sheet, devices, x, y, gap):
+    placed = row(sheet, [device[:4] + ("gate_n",) for device in devices], x, y, gap)
+    for device, (*_, gates) in zip(placed, devices):
+        device.gate_nets = gates
+    return placed
+
+
+def wire_beta(sheet, channel, devices, facing, source_y, rail_y):
+    """Drains and gates to the channel, source_r to its line, vss to the rail, a dummy's gate to its end strip."""
+    up = facing == "up"
+    for device in devices:
+        near = device.active.top if up else device.active.bottom
+        far = device.active.bottom if up else device.active.top
+        for strip, net in zip(device.strips, device.nets):
+            x = strip.center().x
+            if net in ("source_r", "vss"):
+                end = source_y if net == "source_r" else rail_y
+                sheet.rect("Metal1", strip.left, min(end, far), strip.right, max(end, far))
+                if net == "source_r":
+                    sheet.via("Metal1", "Metal2", x, source_y)
+            elif up:
+                rise(sheet, channel, net, x, strip.top)
+            else:
+                sheet.rect("Metal1", strip.left, near - 0.45, strip.right, strip.bottom)
+                drop(sheet, channel, net, x, near - 0.45)
+        for index, (gate, net) in enumerate(zip(device.gates, device.gate_nets)):
+            x = gate.center().x
+            if net == "source_r":
+                contact = far - 0.55 if up else far + 0.55
+                strip = device.strips[0 if index == 0 else -1]
+                sheet.rect("GatPoly", gate.left, min(contact - 0.15, far), gate.right, max(contact + 0.15, far))
+                sheet.poly_contact(x, contact)
+                sheet.rect("Metal1", min(x, strip.left), contact - 0.13, max(x, strip.right), contact + 0.13)
+            elif up:
+                contact = near + 0.53
+                sheet.rect("GatPoly", gate.left, gate.top - 0.05, gate.right, contact + 0.15)
+                sheet.poly_contact(x, contact)
+                rise(sheet, channel, net, x, contact)
+            else:
+                contact = near - 1.25
+                sheet.rect("GatPoly", gate.left, contact - 0.15, gate.right, gate.bottom + 0.05)
+                sheet.poly_contact(x, contact)
+                drop(sheet, channel, net, x, contact)
+
+
+def clear_x(target, taken, margin=0.8, outside=None):
+    """The x nearest target that keeps margin from every x in taken and out of the box outside."""
+    for step in range(200):
+        for x in (target + 0.1 * step, target - 0.1 * step):
+            if outside is not None and outside.left - margin < x < outside.right + margin:
+                continue
+            if all(abs(x - other) >= margin for other in taken):
+                return x
+    raise DrawError(f"no clear x near {target}")
+
+
+def stack(sheet, bottom, top, x, y):
+    """A via stack, or nothing where bottom and top are the same layer."""
+    if bottom != top:
+        sheet.via(bottom, top, x, y)
+
+
+def spine(sheet, x, ends):
+    """A Metal4 line at x through the given (y, layer) ends, with a via stack at each."""
+    ys = [y for y, _ in ends]
+    sheet.rect("Metal4", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+    for y, layer in ends:
+        stack(sheet, layer, "Metal4", x, y)
 
 
 def draw_bias(layout):
     sheet = Sheet(layout, "bias")
+    left = 0.6
 
-    # vss rail and the beta multiplier row above it, the resistor to its left
-    left = 15.2
-    beta = row(sheet, BETA_ROW, left, 2.0, 0.3)
-    named = {device.name: device for device in beta}
-    beta_right = beta[-1].box.right
-    rail_a = sheet.place("ptap1", {"w": f"{beta_right:.2f}u", "l": "0.6u"}, 0.0, 0.0)
-    vss_a = rail_a.strips[0].center().y
-    channel_a = Channel(max(device.active.top for device in beta) + 0.95, CHANNEL_A)
-    wire_row(sheet, channel_a, beta[1:-2] + beta[-1:], "vss", vss_a, "up", local=("source_r",))
-    thick = rail_a.box.enlarged(0.3, 0.3)
-    for device in beta:
+    # beta multiplier: three rows on two vss rails, the middle row facing down into channel A1
+    middle_y = 15.75
+    middle = beta_row(sheet, BETA_MIDDLE, left, middle_y, -0.04)
+    row_right = middle[-1].box.right
+    outer_x = left + (row_right - left - (75.62 + 0.54)) / 2
+    lower = beta_row(sheet, [XM2_ROW], outer_x, 2.0, 0.0)
+    rail_0 = sheet.place("ptap1", {"w": f"{row_right - left:.2f}u", "l": "0.6u"}, left, 0.0)
+    vss_0 = rail_0.strips[0].center().y
+    channel_a1 = Channel(lower[0].active.top + 0.95, CHANNEL_A1)
+    if channel_a1.top + 1.6 > middle_y:
+        raise DrawError("channel A1 does not fit under the middle row")
+    source_1 = lower[0].active.bottom - 0.73
+    source_2 = middle[0].active.top + 0.73
+    rail_1 = sheet.place("ptap1", {"w": f"{row_right - left:.2f}u", "l": "0.6u"}, left, source_2 + 0.45)
+    vss_1 = rail_1.strips[0].center().y
+    source_3 = rail_1.active.top + 0.45
+    upper = beta_row(sheet, [XM2_ROW], outer_x, source_3 + 0.73, 0.0)
+    channel_a2 = Channel(upper[0].active.top + 0.95, CHANNEL_A2)
+    wire_beta(sheet, channel_a1, lower, "up", source_1, vss_0)
+    wire_beta(sheet, channel_a1, middle, "down", source_2, vss_1)
+    wire_beta(sheet, channel_a2, upper, "up", source_3, vss_1)
+    for source_y, devices in ((source_1, lower), (source_2, middle), (source_3, upper)):
+        xs = [strip.center().x for device in devices for strip, net in zip(device.strips, device.nets)
+              if net == "source_r"]
+        sheet.rect("Metal2", min(xs) - 0.15, source_y - 0.15, max(xs) + 0.15, source_y + 0.15)
+    thick = rail_0.box.enlarged(0.3, 0.3) + rail_1.box.enlarged(0.3, 0.3)
+    for device in lower + middle + upper:
         thick += device.box
     sheet.cover("ThickGateOx", thick)
 
-    # end dummies: strips and gate to the rail
-    for device in (named["dummy_left"], named["dummy_right"]):
-        tie_down(sheet, device, vss_a)
-
-    # source_r: xm2's source strips down to a Metal2 line under the row, on to the resistor
-    source_y = 1.27
-    sources = []
-    for name in ("xm2_left", "xm2_right"):
-        device = named[name]
-        for strip, net in zip(device.strips, device.nets):
-            if net == "source_r":
-                x = strip.center().x
-                sheet.rect("Metal1", strip.left, source_y, strip.right, strip.bottom)
-                sheet.via("Metal1", "Metal2", x, source_y)
-                sources.append(x)
-
-    # rppd folded into ten stripes, both ends at the bottom, vss on the left end
-    resistor = sheet.place("rppd", RESISTOR, 1.0, 1.6)
-    ground_end, source_end = resistor.strips
-    sheet.rect("Metal1", ground_end.left, vss_a, ground_end.right, ground_end.top)
-    end_x = source_end.center().x
-    sheet.via("Metal1", "Metal2", end_x, source_y)
-    sheet.wire("Metal2", 0.3, (end_x, source_y), (max(sources), source_y))
-
-    # range and start-up PMOS above channel A, facing down, under the vdd rail
-    startup = row(sheet, RANGE_PMOS + STARTUP_PMOS, left + 1.0, channel_a.top + 1.6, 0.3)
-    startup_top = max(device.active.top for device in startup)
-    rail_n1_y = startup_top + 0.8
-
-    # switch row on its own vss rail above the vdd rail, facing up into channel B
-    rail_b_y = rail_n1_y + 1.0 + 1.5
-    switches = row(sheet, SWITCH_NMOS + SEGMENTS + DAC_SWITCHES, left + 1.0, rail_b_y + 1.6, 0.0)
-    switch_right = switches[-1].box.right
-    rail_b = sheet.place("ptap1", {"w": f"{switch_right - left - 1.0:.2f}u", "l": "0.6u"}, left + 1.0, rail_b_y)
-    vss_b = rail_b.strips[0].center().y
-    # its thick oxide reaches down to the n-well's, closer than their least space
-    thick = pya.DBox(rail_b.box.left - 0.3, rail_n1_y + 1.62, switch_right + 0.88, rail_b.box.top)
-    for device in switches:
-        thick += device.box
-    sheet.cover("ThickGateOx", thick)
-
-    # gate_p array right of the switch row, between the vdd rail and a rail of its own on top
+    # the array's place, centred over the rows; its Metal3 lines run down to channel A2 and up to channel B
     slots = array_slots()
-    array_left = switch_right + 3.0
+    array_width = (2 * COLUMNS + 2) * PITCH_X + UNIT_LENGTH
+    array_left = left + (row_right - left - array_width) / 2
 
     def slot_x(column):
         return array_left + (column + COLUMNS + 1) * PITCH_X
 
     array_right = slot_x(COLUMNS + 1) + UNIT_LENGTH
     spine_left, spine_right = array_left - 0.9, array_right + 0.9
-    rail_n1 = sheet.place("ntap1", {"w": f"{spine_right + 0.6 - left:.2f}u", "l": "1u"}, left, rail_n1_y)
+    array_lines = [spine_left, spine_right]
+    for column in range(-COLUMNS, COLUMNS + 1):
+        array_lines += [slot_x(column) + 0.8 + 0.5 * index for index in range(len(TRACKS))]
+        array_lines.append(slot_x(column) + UNIT_LENGTH - 0.15)
+    down_lines = [spine_left, spine_right, slot_x(-COLUMNS - 1) + 0.15]
+    down_lines += [slot_x(column) + 0.8 for column in range(-COLUMNS, COLUMNS + 1)
+                   if "gate_n" in (slots[(column, line)] for line in range(-ROWS, ROWS + 1))]
+
+    # startup PMOS, the buffer reference and the resistor above channel A2, facing down into it
+    parts_y = channel_a2.top + 1.6
+    startup = row(sheet, STARTUP_PMOS, left + 1.0, parts_y, 0.3)
+    buffer = row(sheet, BUFFER, startup[-1].box.right + 2.6, parts_y, 0.0)
+    rail_n0 = sheet.place("ntap1", {"w": f"{startup[-1].box.right - left - 1.0:.2f}u", "l": "1u"}, left + 1.0,
+                          max(device.active.top for device in startup) + 0.8)
+    vdd_0 = rail_n0.strips[0].center().y
+    wire_row(sheet, channel_a2, startup, "vdd", vdd_0, "down")
+    well = (startup[0].active + startup[-1].active + rail_n0.active).enlarged(0.62, 0.62)
+    sheet.cover("NWell", well)
+    sheet.cover("ThickGateOx", well)
+    resistor = sheet.place("rppd", RESISTOR, row_right - 25.965, parts_y + 11.42, rotation=270)
+    rail_2 = sheet.place("ptap1", {"w": f"{resistor.box.left - 1.0 - buffer[0].box.left:.2f}u", "l": "0.6u"},
+                         buffer[0].box.left, buffer[0].active.top + 0.8)
+    vss_2 = rail_2.strips[0].center().y
+    wire_row(sheet, channel_a2, buffer, "vss", vss_2, "down")
+    sheet.cover("ThickGateOx", buffer[0].box + rail_2.box.enlarged(0.3, 0.3))
+    taken = down_lines + [box.center().x for device in startup + buffer for box in device.strips + device.gates]
+
+    # resistor: the upper end to rail 2, the lower end to source_r, which runs down to the rows on Metal4
+    source_end, ground_end = sorted(resistor.strips, key=lambda box: box.bottom)
+    sheet.rect("Metal1", rail_2.strips[0].right - 0.3, vss_2 - 0.15, ground_end.right, vss_2 + 0.15)
+    sheet.rect("Metal1", ground_end.left, vss_2 - 0.15, ground_end.right, ground_end.top)
+    end_y = source_end.center().y
+    diode = middle[1].box
+    source_x = clear_x(source_end.left - 0.6, taken, 0.5, diode)
+    sheet.rect("Metal1", source_x - 0.2, end_y - 0.2, source_end.right, end_y + 0.2)
+    spine(sheet, source_x, [(end_y, "Metal1"), (source_3, "Metal2"), (source_2, "Metal2"), (source_1, "Metal2")])
+
+    # x of the middle row's drops into channel A1, which the taps on channel A1 keep clear of
+    drops = [box.center().x for device in middle for box in device.strips + device.gates]
+
+    # channel A1 to channel A2, and rail 0 to rail 1, on Metal4 through the rows beside xm1
+    taken.append(source_x)
+    for net in ("gate_n", "gate_p"):
+        x = clear_x(resistor.box.left + 4.0, drops + taken, outside=diode)
+        spine(sheet, x, [(channel_a1.tap(net, x), "Metal2"), (channel_a2.tap(net, x), "Metal2")])
+        taken.append(x)
+    spine(sheet, clear_x(resistor.box.left + 4.0, taken, outside=diode), [(vss_0, "Metal1"), (vss_1, "Metal1")])
+
+    # the array above the parts, between two vdd rails
+    parts_top = max(rail_2.box.top, resistor.box.top, rail_n0.box.top)
+    rail_n1 = sheet.place("ntap1", {"w": f"{spine_right - spine_left + 0.6:.2f}u", "l": "1u"}, spine_left - 0.3,
+                          parts_top + 2.0)
     vdd_1 = rail_n1.strips[0].center().y
-    wire_row(sheet, channel_a, startup, "vdd", vdd_1, "down")
 
     def slot_y(line):
         return rail_n1.active.top + 0.8 + (line + ROWS + 1) * PITCH_Y
 
     array_top = slot_y(ROWS + 1) + 0.5
-    rail_n2 = sheet.place("ntap1", {"w": f"{spine_right - spine_left + 0.6:.2f}u", "l": "1u"}, spine_left - 0.6,
-                          array_top + 0.8)
+    rail_n2 = sheet.place("ntap1", {"w": f"{spine_right - left - 0.7:.2f}u", "l": "1u"}, left + 1.0, array_top + 0.8)
     vdd_2 = rail_n2.strips[0].center().y
-    channel_b = Channel(rail_n2.active.top + 0.95, CHANNEL_B)
-    wells = [pya.DBox(left - 0.62, startup[0].active.bottom - 0.62, spine_right + 1.22, rail_n1.active.top + 0.62),
-             pya.DBox(spine_left - 1.22, rail_n1.active.bottom, spine_right + 1.22, rail_n2.active.top + 0.62)]
-    for well in wells:
-        sheet.cover("NWell", well)
-        sheet.cover("ThickGateOx", well)
+    well = pya.DBox(spine_left - 0.92, rail_n1.active.bottom - 0.62, spine_right + 0.92, rail_n2.active.top + 0.62)
 
-    # switch row wiring, its segment dummies tied to the rail below
-    dummies = [device for device in switches if device.name.startswith("segment_dummy")]
-    wire_row(sheet, channel_b, [device for device in switches if device not in dummies], "vss", vss_b, "up")
-    for device in dummies:
-        tie_down(sheet, device, vss_b)
-
-    # range lines between the channels
-    for net, x in CROSSING.items():
-        low, high = channel_a.tap(net, x), channel_b.tap(net, x)
-        sheet.rect("Metal3", x - 0.1, low, x + 0.1, high)
-        sheet.via("Metal2", "Metal3", x, low)
-        sheet.via("Metal2", "Metal3", x, high)
+    # range inverters' PMOS in the array's well above rail 2, the switch row on its own vss rail
+    switch_y = rail_n2.active.top + 1.5 + 1.6
+    inverters = row(sheet, RANGE_PMOS, left + 1.0, switch_y, 0.3)
+    switches = row(sheet, SWITCH_NMOS, inverters[-1].box.right + 2.4, switch_y, 0.0)
+    rail_b = sheet.place("ptap1", {"w": f"{switches[-1].box.right - switches[0].box.left:.2f}u", "l": "0.6u"},
+                         switches[0].box.left, rail_n2.active.top + 1.5)
+    vss_b = rail_b.strips[0].center().y
+    channel_b = Channel(max(device.active.top for device in inverters + switches) + 0.95, CHANNEL_B)
+    wire_row(sheet, channel_b, inverters, "vdd", vdd_2, "up")
+    wire_row(sheet, channel_b, switches, "vss", vss_b, "up")
+    wells = [well, pya.DBox(left + 0.38, rail_n2.active.bottom - 0.62, inverters[-1].box.right + 0.4,
+                            max(device.active.top for device in inverters) + 0.62)]
+    for box in wells:
+        sheet.cover("NWell", box)
+        sheet.cover("ThickGateOx", box)
+    # the switch row's thick oxide reaches down to the n-well's, closer than their least space
+    sheet.cover("ThickGateOx", pya.DBox(rail_b.box.left - 0.3, rail_n2.active.top + 0.62, rail_b.box.right + 0.3,
+                                        max(device.box.top for device in switches)))
 
     # the array
     sheet.pad_vias = False
@@ -246,11 +343,17 @@ def draw_bias(layout):
             sheet.via("Metal1", "Metal2", drain_x, gate_y)
             return
         track_column = column + (1 if length == HALF_LENGTH else 0)
-        track_x = slot_x(track_column) + 0.8 + 0.5 * TRACKS.index(net)
-        sheet.via("Metal1", "Metal2", drain_x, y + 0.25)
-        sheet.rect("Metal2", track_x - 0.1, y + 0.15, drain_x, y + 0.35)
-        sheet.via("Metal2", "Metal3", track_x, y + 0.25)
-        key = (track_column, net)
+        if net == "vbias":
+            track_x = drain_x
+            sheet.via("Metal1", "Metal4", drain_x, y + 0.25)
+            for layer in ("Metal2", "Metal3"):
+                sheet.rect(layer, drain_x - 0.18, y + 0.03, drain_x + 0.18, y + 0.47)
+        else:
+            track_x = slot_x(track_column) + 0.8 + 0.5 * TRACKS.index(net)
+            sheet.via("Metal1", "Metal2", drain_x, y + 0.25)
+            sheet.rect("Metal2", track_x - 0.1, y + 0.15, drain_x, y + 0.35)
+            sheet.via("Metal2", "Metal3", track_x, y + 0.25)
+        key = (track_x, net)
         lowest[key] = min(lowest.get(key, y), y)
         highest[key] = max(highest.get(key, y), y)
 
@@ -267,7 +370,7 @@ def draw_bias(layout):
                 continue
             unit(column, line, net)
 
-    # gate lines between the rows, joined by a spine at each side that runs down to channel A
+    # gate lines between the rows, joined by a spine at each side that runs down to channel A2
     for line in range(-ROWS, ROWS + 1):
         y = slot_y(line) + 0.85
         sheet.rect("Metal2", spine_left, y - 0.1, spine_right, y + 0.1)
@@ -275,68 +378,99 @@ def draw_bias(layout):
             sheet.via("Metal2", "Metal3", x, y)
     for x in (spine_left, spine_right):
         sheet.rect("Metal3", x - 0.15, slot_y(-ROWS) + 0.85, x + 0.15, slot_y(ROWS) + 0.85)
-        drop(sheet, channel_a, "gate_p", x, slot_y(-ROWS) + 0.85, bottom="Metal3")
+        drop(sheet, channel_a2, "gate_p", x, slot_y(-ROWS) + 0.85, bottom="Metal3")
 
-    # vdd lines over the source ends, between the rails
+    # vdd lines over the source ends, between the rails; the first one on down to the startup rail
     for column in range(-COLUMNS - 1, COLUMNS + 2):
         x = slot_x(column) + 0.15
-        sheet.rect("Metal3", x - 0.15, vdd_1, x + 0.15, vdd_2)
-        for y in (vdd_1, vdd_2):
+        bottom = vdd_0 if column == -COLUMNS - 1 else vdd_1
+        sheet.rect("Metal3", x - 0.15, bottom, x + 0.15, vdd_2)
+        for y in sorted({bottom, vdd_1, vdd_2}):
             sheet.via("Metal1", "Metal3", x, y)
             sheet.rect("Metal2", x - 0.18, y - 0.22, x + 0.18, y + 0.22)
 
     # drain tracks to the channels
-    for (column, net), y in lowest.items():
-        x = slot_x(column) + 0.8 + 0.5 * TRACKS.index(net)
+    up_lines = []
+    for (x, net), y in lowest.items():
         if net == "gate_n":
-            track = channel_a.tap(net, x)
-            sheet.rect("Metal3", x - 0.1, track, x + 0.1, highest[(column, net)] + 0.25)
+            track = channel_a2.tap(net, x)
+            sheet.rect("Metal3", x - 0.1, track, x + 0.1, highest[(x, net)] + 0.25)
+        elif net == "vbias":
+            continue
         else:
             track = channel_b.tap(net, x)
             sheet.rect("Metal3", x - 0.1, y + 0.25, x + 0.1, track)
+            up_lines.append(x)
         sheet.via("Metal2", "Metal3", x, track)
     sheet.pad_vias = True
+    for (x, net), y in lowest.items():
+        if net == "vbias":
+            spine(sheet, x, [(y + 0.25, "Metal4"), (channel_b.tap(net, x), "Metal2")])
     sheet.cover("pSD", pya.DBox(slot_x(-COLUMNS - 1) - 0.18, slot_y(-ROWS - 1) - 0.4, array_right + 0.18, array_top + 0.4))
 
-    # start-up capacitor over the switch row's wires, top plate down to start in channel A
-    # The bottom plate's line runs on to rail A, so it also joins the two vss rails.
-    switch_top = max(device.active.top for device in switches)
-    capacitor = sheet.place("cmim", CAPACITOR, left + 42.0, switch_top + 3.0)
-    plate = capacitor.box
-    top_x, top_y = plate.left - 1.0, plate.bottom + 2.0
-    sheet.rect("TopMetal1", top_x - 0.82, top_y - 0.82, plate.left + 1.5, top_y + 0.82)
-    sheet.via("Metal3", "TopMetal1", top_x, top_y)
-    drop(sheet, channel_a, "start", top_x, top_y, bottom="Metal3")
-    bottom_x, bottom_y = plate.right - 3.0, plate.bottom + 0.3
-    sheet.via("Metal3", "Metal5", bottom_x, bottom_y)
-    sheet.wire("Metal3", 0.3, (bottom_x, bottom_y), (bottom_x, vss_a))
-    for y in (vss_b, vss_a):
-        sheet.via("Metal1", "Metal3", bottom_x, y)
+    # segment row above channel B, facing down into it, on a vss rail of its own
+    segment_left = row_right - 1.0 - (len(SEGMENTS) - 1) * SEGMENT_PITCH - 5.6
+    segment_y = channel_b.top + 1.0 + 8.68
+    segments = []
+    for index, (name, gate_net) in enumerate(SEGMENTS):
+        device = sheet.place("nmosHV", SEGMENT, segment_left + index * SEGMENT_PITCH, segment_y, rotation=270)
+        device.name, device.gate_net = name, gate_net
+        segments.append(device)
+    rail_t = sheet.place("ptap1", {"w": f"{segments[-1].box.right - segment_left + 2.0:.2f}u", "l": "0.6u"},
+                         segment_left - 1.0, segment_y + 0.8)
+    vss_t = rail_t.strips[0].center().y
+    for device in segments:
+        drain, source = sorted(device.strips, key=lambda box: box.bottom)
+        gate = device.gates[0]
+        contact_x, contact_y = device.active.right + 0.6, drain.top + 0.6
+        sheet.rect("GatPoly", gate.right - 0.05, contact_y - 0.15, contact_x + 0.15, contact_y + 0.15)
+        sheet.poly_contact(contact_x, contact_y)
+        sheet.rect("Metal1", source.left, source.bottom, source.right, vss_t)
+        if device.gate_net == "vss":
+            sheet.rect("Metal1", contact_x - 0.13, drain.bottom, contact_x + 0.13, vss_t)
+            sheet.rect("Metal1", drain.left, drain.bottom, contact_x, drain.top)
+            continue
+        if device.gate_net == "vbias":
+            sheet.rect("Metal1", contact_x - 0.13, drain.bottom, contact_x + 0.13, contact_y)
+        else:
+            drop(sheet, channel_b, device.gate_net, contact_x, contact_y)
+    drains = [min(device.strips, key=lambda box: box.bottom) for device in segments[1:-1]]
+    sheet.rect("Metal1", drains[0].left, drains[0].bottom, drains[-1].right, drains[0].top)
+    middle_drain = drains[len(drains) // 2]
+    drop(sheet, channel_b, "vbias", clear_x(middle_drain.center().x, up_lines + channel_b.taps["vbias"]),
+         middle_drain.center().y)
+    for x in (segment_left - 0.5, segments[-1].box.right + 0.5):
+        drop(sheet, channel_b, "vss", clear_x(x, up_lines), vss_t)
+    sheet.cover("ThickGateOx", rail_t.box.enlarged(0.3, 0.3) + segments[0].box + segments[-1].box)
 
-    # ports: inputs and outputs on the left edge of channel B, ibuf on the right edge of channel A
+    # vss rails 1, 2, B and T joined on Metal4, clear of the array's lines where it meets rails B and 2
+    vss_x = clear_x(rail_2.box.left + 7.0, array_lines)
+    spine(sheet, vss_x, [(vss_1, "Metal1"), (vss_2, "Metal1"), (vss_b, "Metal1"), (vss_t, "Metal1")])
+
+    # start-up capacitor over the startup PMOS, top plate to start in channel A2, bottom plate to vss
+    capacitor = sheet.place("cmim", CAPACITOR, left + 6.0, parts_y + 1.0)
+    plate = capacitor.box
+    top_x, top_y = clear_x(plate.right + 1.0, taken), plate.top - 2.0
+    sheet.rect("TopMetal1", plate.right - 1.5, top_y - 0.82, top_x + 0.82, top_y + 0.82)
+    sheet.via("Metal3", "TopMetal1", top_x, top_y)
+    drop(sheet, channel_a2, "start", top_x, top_y, bottom="Metal3")
+    bottom_y = plate.bottom + 0.6
+    sheet.via("Metal4", "Metal5", plate.left + 1.5, bottom_y)
+    sheet.rect("Metal4", plate.left + 1.35, bottom_y - 0.15, vss_x + 0.15, bottom_y + 0.15)
+
+    # ports: inputs and outputs on the left edge of channel B, ibuf on the right edge of channel A2
     for net in ("code4", "code3", "code2", "code1", "code0", "check_high", "range1", "range0", "vbias", "ihalf"):
-        channel_b.port(sheet, net, -0.6)
-    ibuf_y = channel_a.tap("ibuf", beta_right)
-    sheet.rect("Metal2", beta_right - 0.2, ibuf_y - 0.15, beta_right + 0.6, ibuf_y + 0.15)
-    sheet.pin("Metal2", "ibuf", beta_right + 0.1, ibuf_y - 0.15, beta_right + 0.6, ibuf_y + 0.15)
-    channel_a.draw(sheet)
+        channel_b.port(sheet, net, left - 0.45)
+    ibuf_y = channel_a2.tap("ibuf", row_right - 0.3)
+    sheet.pin("Metal2", "ibuf", row_right - 0.45, ibuf_y - 0.15, row_right - 0.15, ibuf_y + 0.15)
+    channel_a1.draw(sheet)
+    channel_a2.draw(sheet)
     channel_b.draw(sheet)
-    rail = rail_a.strips[0]
+    rail = rail_0.strips[0]
     sheet.pin("Metal1", "vss", rail.left, rail.bottom, rail.left + 1.0, rail.top)
     rail = rail_n1.strips[0]
     sheet.pin("Metal1", "vdd", rail.left, rail.bottom, rail.left + 1.0, rail.top)
     return sheet
-
-
-def tie_down(sheet, device, rail_y):
-    """A dummy's strips and gate to the vss rail below it."""
-    for strip in device.strips:
-        sheet.rect("Metal1", strip.left, rail_y, strip.right, strip.bottom)
-    gate = device.gates[0]
-    contact = device.active.bottom - 0.55
-    sheet.rect("GatPoly", gate.left, contact - 0.15, gate.right, gate.bottom + 0.05)
-    sheet.poly_contact(gate.center().x, contact)
-    sheet.rect("Metal1", gate.center().x - 0.15, rail_y, gate.center().x + 0.15, contact)
 
 
 write(draw_bias)
