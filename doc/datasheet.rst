@@ -394,20 +394,284 @@ flat current, is needed to hold 2 uA over temperature with one stored code.
 Voltage stress at 3.6 V
 -----------------------
 
-The process specification allows 3.3 V on an hv gate, for hv NMOS of L 0.6 um and more and hv PMOS of
-L 0.5 um and more. Every hv device is drawn at those lengths or longer. At the top of the supply range the
-following devices see more than 3.3 V across their oxide:
+The process specification allows 3.3 V on an hv gate, for hv NMOS of L 0.6 um and more and hv PMOS of L 0.5 um
+and more. Every hv device is drawn at those lengths or longer. At the top of the supply range the switches and
+the logic at vdd swing from rail to rail, so many devices hold the whole supply across their oxide. The table
+lists, by block, every device whose gate is more than 3.3 V from its source, drain or bulk at fast_hot while
+the column is idle or reading, with the largest voltage and how long it lasts. In the table, always means
+whenever the column is idle and through the whole of every row, and times in a row are out of its 10 us. The
+figures come from a one-off transient deck of the column at fast_hot, with every block simulated from its
+schematic as at commit 8c7d354.
 
-- the select device, the sampling switches and the sink gate, from the vdd-level clocks sel, shs, shr and
-  the sink gate pulse: 3.61 V at fast_hot for 0.32 us of each 10 us row (stress_vgs_v and
-  stress_over_us_per_row under Reported figures, column bench);
-- the trim path's pull-off devices, which hold vdd across their oxide while the trim is off: 3.6 V for
-  25.8 us of the 35 us start-up run at fast_hot (startup bench), that is, whenever the column is idle;
-- the level shifters' PMOS, the comparator's strobe inverter and shift-down PMOS, and the sink's gate
-  switch, which hold vdd whenever they are idle.
+Each run powers up, idles for 20 us with the stored code selected and the trim off, reads four rows and idles
+again, on bias ranges 00, 01, 10 and 11 at code 12 and on range 01 at code 19 with the comparator's held
+decision high. The four rows read a photodiode not yet reset since power-up, a 200 mV exposure, the brightest
+linear exposure (1150 mV) and an exposure beyond saturation, which drives the photodiode to -0.25 V. With the
+trim off, the comparator is held in reset, the mode, strobe and check_high shifters have their inputs low, and
+test_sense is held at ground by the tester's 250 kohm as in the column bench.
 
-At 3.3 V and below no device exceeds the rating. Operation above 3.3 V is outside the kit's rating for
-these devices, and the exposure above is stated for the product's qualification.
+.. list-table:: Devices above 3.3 V across the oxide at fast_hot (vdd 3.6 V), trim off
+   :header-rows: 1
+   :widths: 11 19 25 8 37
+
+   * - Block
+     - Device
+     - Terminals
+     - Largest (V)
+     - Exposure
+   * - pixel
+     - xreset
+     - gate to drain, or gate to bulk
+     - 3.60
+     - always, gate to drain while rst is low (idle, and 9 us of each row) and gate to bulk for the 1 us reset
+   * - pixel
+     - xfollow
+     - gate to drain
+     - 3.85
+     - while the photodiode is below 0.3 V, here before its first reset after power-up (3.37 V) and from an exposure beyond saturation until the reset 3.2 us into the row that reads it
+   * - pixel
+     - xselect
+     - gate to bulk
+     - 3.60
+     - 7.5 us of each row (sel high)
+   * - pixel
+     - xselect
+     - gate to source and drain
+     - 3.60
+     - 3.2 us of a row that reads a photodiode near or below ground, while the line stays at ground until the reset
+   * - sink
+     - xsink
+     - gate to source, drain and bulk
+     - 3.61
+     - the gate pulse, 0.22 us of each row
+   * - sink
+     - xgate_up
+     - gate to source, drain and bulk
+     - 3.60
+     - the gate pulse, 0.22 us of each row
+   * - sink
+     - xgate_bias
+     - gate to bulk, or gate to source
+     - 3.61
+     - always, gate to bulk whenever idle and for 9.8 us of each row, and gate to source for the 0.21 us pulse
+   * - sink
+     - xinvsel_p
+     - gate to drain, source and bulk
+     - 3.60
+     - gate to drain always, and gate to source and bulk while sel is low (idle, and 2.5 us of each row)
+   * - sink
+     - xinvsel_n
+     - gate to drain, source and bulk
+     - 3.60
+     - gate to drain always, and gate to source and bulk while sel is high (7.5 us of each row)
+   * - sink
+     - xnor_p1
+     - gate to source, drain and bulk
+     - 3.60
+     - whenever idle, and 2.5 us of each row
+   * - sink
+     - xnor_p2
+     - gate to drain, bulk and source
+     - 3.60
+     - gate to drain whenever idle and for 1.7 us of each row, gate to bulk for 6.7 us of each row, and gate to source (3.55 V) for 0.03 us of each row
+   * - sink
+     - xnor_n1
+     - gate to source, drain and bulk
+     - 3.60
+     - 7.7 us of each row (sel high and the pulse)
+   * - sink
+     - xnor_n2
+     - gate to source, drain and bulk
+     - 3.60
+     - whenever idle, and 1.7 us of each row
+   * - sink
+     - xinvp_p
+     - gate to source, drain and bulk
+     - 3.61
+     - whenever idle, and 9.7 us of each row
+   * - sink
+     - xinvp_n
+     - gate to drain, source and bulk
+     - 3.61
+     - gate to drain whenever idle and for 9.9 us of each row, and gate to source and bulk for 0.16 us of each row
+   * - sink
+     - xinvtrim_p, xcopy_off, xcasc_off, xhalf_off
+     - gate to source, drain and bulk
+     - 3.60
+     - always while the trim is off
+   * - sink
+     - xinvtrim_n, xcascode, xhalf_on
+     - gate to drain
+     - 3.60
+     - always while the trim is off
+   * - sink
+     - xcopy_out
+     - gate to drain
+     - 3.60
+     - always while the trim is off, with test_sense at ground
+   * - sampler
+     - xswitch_s
+     - gate to bulk
+     - 3.60
+     - the 3 us signal sample of each row
+   * - sampler
+     - xswitch_s
+     - gate to source and drain
+     - 3.60
+     - the 3 us signal sample of a row that reads a photodiode near or below ground (line at ground)
+   * - sampler
+     - xswitch_r
+     - gate to bulk
+     - 3.60
+     - the 3 us reset sample of each row
+   * - bias
+     - xs0 to xs4
+     - gate to drain with the code bit low, gate to bulk with it high
+     - 3.60
+     - always
+   * - bias
+     - xs5
+     - gate to drain
+     - 3.60
+     - always while the trim is off
+   * - bias
+     - xr1p, xr0p
+     - gate to source, drain and bulk with the range bit low, gate to drain with it high
+     - 3.61
+     - always
+   * - bias
+     - xr1n, xr0n
+     - gate to drain with the range bit low, gate to source, drain and bulk with it high
+     - 3.61
+     - always
+   * - bias
+     - xp2a, xp34, xp58a
+     - gate to bulk
+     - 3.61
+     - always on ranges 00 and 01
+   * - bias
+     - xp2b
+     - gate to bulk
+     - 3.61
+     - always on ranges 00 and 10
+   * - bias
+     - xp58b
+     - gate to bulk, and on range 10 also gate to source and drain
+     - 3.61
+     - always on ranges 00 and 10
+   * - bias
+     - xp58c
+     - gate to source, drain and bulk
+     - 3.60
+     - always on ranges 10 and 11
+   * - bias
+     - xo2a
+     - gate to bulk on range 10, gate to source, drain and bulk on range 11
+     - 3.60
+     - always on ranges 10 and 11
+   * - bias
+     - xo2b, xo58b
+     - gate to source, drain and bulk
+     - 3.60
+     - always on ranges 01 and 11
+   * - bias
+     - xo2c
+     - gate to source, drain and bulk
+     - 3.61
+     - always on ranges 00 and 01
+   * - bias
+     - xo34, xo58a
+     - gate to source, drain and bulk
+     - 3.60
+     - always on ranges 10 and 11
+   * - comparator
+     - xstbp, xrst1 to xrst4, xbufpp, xbufnp
+     - gate to source, drain and bulk
+     - 3.60
+     - always while the trim is off
+   * - comparator
+     - xstbn, xbufpn, xbufnn
+     - gate to drain
+     - 3.60
+     - always while the trim is off
+   * - comparator
+     - xlatp_p, xlatp_n
+     - gate to bulk
+     - 3.60
+     - always while the trim is off
+   * - comparator
+     - xinp
+     - gate to bulk
+     - 3.60
+     - always while the trim is off, with test_sense at ground
+   * - comparator
+     - xsetn1, xsetn2, xclrp2
+     - gate to source, drain and bulk
+     - 3.60
+     - always, with the held decision low
+   * - comparator
+     - xsetp1, xsetp2
+     - gate to drain
+     - 3.60
+     - always, with the held decision low
+   * - comparator
+     - xclrn1
+     - gate to bulk
+     - 3.60
+     - always, with the held decision low
+   * - comparator
+     - xsetp2, xclrn1, xclrn2, xdownn
+     - gate to source, drain and bulk
+     - 3.60
+     - always, with the held decision high
+   * - comparator
+     - xclrp1, xclrp2, xdownp
+     - gate to drain
+     - 3.60
+     - always, with the held decision high
+   * - comparator
+     - xsetn1
+     - gate to bulk
+     - 3.60
+     - always, with the held decision high
+   * - level_shift
+     - xholda, xoutn
+     - gate to source, drain and bulk
+     - 3.60
+     - always, with its input low
+   * - level_shift
+     - xpulla, xholdb, xoutp
+     - gate to drain
+     - 3.60
+     - always, with its input low
+   * - level_shift
+     - xholdb, xoutp
+     - gate to source, drain and bulk
+     - 3.60
+     - always, with its input high
+   * - level_shift
+     - xpullb, xholda, xoutn
+     - gate to drain
+     - 3.60
+     - always, with its input high
+
+A device listed for gate to bulk alone holds the supply against its well or the substrate while its channel is
+inverted and sits near its source and drain, so the oxide over the channel carries less than the figure. No lv
+device sees more than vdd_core (1.32 V). In the column's schematic, one device with its drain on vdd stands in
+for the other 255 rows' select devices and holds 3.6 V gate to drain always. In the array each of them has its
+drain on its own follower's source instead, and the pixel's own select device, when not selected, held at most
+2.36 V gate to drain in these runs.
+
+The column bench follows only the vdd-level clocks against the line and the sink gate, and gives 3.605 V for
+0.376 us of each row at fast_hot (stress_vgs_v and stress_over_us_per_row under Reported figures). The startup
+bench gives vdd on the trim path's pull-off gates for 25.8 us of its 35 us run at fast_hot, that is, whenever
+the trim is off.
+
+At a 3.3 V supply (the same deck at fast_hot with vdd at 3.3 V on every range, and at typical on range 01),
+the devices in the table hold the supply itself, and coupling lifts some gates by at most 24 mV above it for
+less than 0.1 us of a row. Only the pixel's follower then exceeds the rating, with 3.59 V at fast_hot and
+3.65 V at typical from gate to drain while its photodiode is below ground. Operation above 3.3 V is outside the
+kit's rating for these devices, and the exposure above is stated for the product's qualification.
 
 Soft-reset lag
 --------------
