@@ -224,6 +224,8 @@ def main(transfer=False):
         print(f"model_{label}_us = {model[key]['model'] * 1e6:.4f}")
         final = np.interp(READ_SAMPLE_END - READ_SEL, *model[key]["wave"])
         print(f"level_difference_{label}_mv = {(model[key]['line_signal_v'] - final) * 1e3:.3f}")
+    if "10" in reads and "11" in reads:
+        print(f"read_8ua_over_4ua = {model['11']['transistor'] / model['10']['transistor']:.4f}")
     errors = {key: fit.error_pct(model[key]["model"], model[key]["transistor"]) for key in reads}
     for key in reads:
         print(f"signed_error_{RANGES[key] * 1e6:.0f}ua_pct = {errors[key]:.3f}")

@@ -5,9 +5,9 @@ model bench: the bit line with the loads of a read, small-signal at its levels: 
 
 vdd vdd 0 {vdd}
 
-* selected pixel, its photodiode held through 1 Gohm so it floats at 1 MHz
+* selected pixel, its photodiode held at vg_read through 1 MH: no drop at DC, over 600 Gohm at 100 kHz
 vpd pd_drive 0 {vg_read}
-rpd pd_drive pd 1g
+lpd pd_drive pd 1meg
 vsel sel_drive 0 {vdd}
 rsel sel_drive sel 1k
 xpix pd col sel 0 vdd 0 pixel
@@ -49,19 +49,30 @@ xsamp col shs shr out_signal out_reset ibuf vdd 0 sampler
 xload_s out_signal 0 cap_cmim w=25.82u l=25.82u
 xload_r out_reset 0 cap_cmim w=25.82u l=25.82u
 
-* Without a shunt at every node the operating point fails at some line levels and falls back to a
-* transient one, which leaves the photodiode far from its level. The unused diode segments' floating
-* drains need the shunt at 1e10 ohm at fast_hot; it takes 50 pA from vbias. Newton's method alone
-* does not converge on the bias from a cold start, so each level's operating point goes straight to
-* gmin stepping.
-.option rshunt=1e10 noopiter
+* The reset sample's held node has no DC path while shr is low, and the operating point fails without
+* one. 1 Tohm holds it at the line's level; against its 0.5 pF it carries nothing above 1 Hz.
+rhold col xsamp.hold_r 1t
+
+* Newton's method alone does not converge on the bias from a cold start, so each level's operating
+* point goes straight to gmin stepping.
+.option noopiter
 
 .control
-save i(vcol) v(vbias) v(pd)
+save i(vcol) v(vbias) v(pd) v(pd_drive)
 set wr_singlescale
 set appendwrite
+let checked = 0
 foreach level $line_levels
   alter vcol dc = $level
+  if checked = 0
+    op
+    let pd_error = abs(v(pd) - v(pd_drive))
+    if pd_error > 1e-3
+      echo "error: the photodiode sits $&pd_error V from vg_read at line level $level"
+      quit 1
+    end
+    let checked = 1
+  end
   ac dec 5 100k 10meg
   wrdata $wave_file i(vcol) v(vbias) v(pd)
 end

@@ -316,3 +316,40 @@ moved by up to 0.085 mV and their sigma from 1.237 to 1.239 mV (typical, drawn c
 against a rerun). At typical, caps of 1, 3 and 5 ns with no tone all give 0.006 mV, as the tone with the
 100 ns cap does, and the tone with a 1 us cap gives 0.079 mV. A 2 ns cap with no tone gave 49.9 mV, which no
 other setting came near; that run was not looked into further.
+
+Model's line deck holding the photodiode 0.69 V low
+---------------------------------------------------
+
+The model bench's line deck held the photodiode at vg_read through 1 Gohm, and the shunt of 1e10 ohm on
+every node that its operating points needed divided against it, so the capacitance and bootstrap tables
+were taken with the follower 0.69 V below its read bias (bootstrap 0.058 instead of 0.163 at typical). The
+photodiode is now held through 1 MH, with no drop at DC and over 600 Gohm at 100 kHz, and the deck stops
+with an error when the operating point leaves it more than 1 mV from vg_read. The shunt went with the
+bias's floating nodes (next entry). The sampler's reset hold node, which has no DC path while shr is low,
+then failed the operating point at some line levels, and a 1 Tohm resistor from the line to it gives it
+one; against its 0.5 pF it carries nothing above 1 Hz. The model's signed errors at 1, 2, 4 and 8 uA at
+typical (model bench, every block extracted) moved from -1.923, -5.458, -8.446 and -12.905% with the old
+deck and the row-shaped bias, to +6.379, +6.197, -0.954 and -9.026% with the new deck on the same bias,
+and to +6.386, +8.022, +4.991 and +1.552% on the folded bias.
+
+Floating nodes in the bias, and its vbias wiring
+------------------------------------------------
+
+The unused vbias diode segments' drains floated between an open drain switch and an off device, and the
+middles of open switch pairs floated (gate58_mid on range 11, off2_mid on range 00), at 1e11 to 1e13 ohm to
+the rest of the circuit in the extraction at typical. Every segment's drain is now on vbias, its gate on
+vss when unused, the five drain switches are gone, and a minimum pull-down holds each pair's middle on the
+range where both halves are open; every net of the bias is within 3.4 Mohm of the rest on every range at
+every corner (an AC injection at 1 mHz into each net, schematic and extraction). With the drain switches
+gone and the row layout unchanged, the 8 uA read slowed from 0.389 to 0.395 us and the model's error
+there reached -14.3% at typical; the folded layout removed that.
+
+The row-shaped bias put 180 fF of wiring on vbias, 36.6 fF of it to gate_p and 32.2 fF to ihalf. The
+first fold still gave 65.4 fF, with the array's vbias lines on Metal3 and long switch connections. vbias
+now runs on Metal4 straight over its units' drains, lands on the channel track nearest the switch rows,
+and a vss track lies between it and ihalf: 41.7 fF, 15.1 to vss, 7.6 to vdd, 7.9 to gate_p, 0.3 to ihalf
+(signoff extract of the folded bias). The fold itself met a segment row that slid off the cell, a gate_n
+to gate_p short where two Metal4 links' via pads touched, the n-well and thick-oxide rules at the start-up
+PMOS and the switch row, Metal1 and Via1 spacing on the vbias track, dummy fingers not dropped by LVS
+until their gates were tied to their own strips, and an open range-inverter source; each was fixed in
+the script.
