@@ -244,9 +244,10 @@ D5, D6, D8's macro row and D9 belong to the column macro, which is not drawn yet
        was slower than at 2 and 4 uA (0.454 and 0.448 us) on the schematic at typical, and the datasheet's
        linear read plot could not show the 0.25 mV criterion.
      - Medium
-     - Unused vbias diode segments have their gates taken off vbias (D10). The reads now take 0.655,
-       0.428, 0.315 and 0.300 us at 1, 2, 4 and 8 uA, and no range got slower at any corner (read deck at
-       each corner's nearest code, schematic bias). The datasheet's main curve is the settling error on a
+     - Unused vbias diode segments have their gates taken off vbias (D10). With the schematic bias the
+       reads took 0.655, 0.428, 0.315 and 0.300 us at 1, 2, 4 and 8 uA (read deck, typical). On the folded,
+       drawn bias they take 0.660, 0.435, 0.333 and 0.340 us (model bench, typical, every block
+       extracted), so the 8 uA read is 2% slower than the 4 uA read again (E2). The datasheet's main curve is the settling error on a
        log axis with the 0.25 mV line, transistors and model.
      - Model bench prints gate_tau and the transistor and model readout on each range (row
        model_readout_sweep); doc/settling.png from ``make plots`` (exist).
@@ -309,8 +310,9 @@ D5, D6, D8's macro row and D9 belong to the column macro, which is not drawn yet
        kept 280 um2 of gate on vbias.
      - Medium
      - The plan states the right rule. Each switched segment group has its own gate node, passed to vbias
-       while the group is in use and pulled to vss otherwise. vbias now relaxes with 38, 38, 40 and 47 ns
-       on ranges 00 to 11 (was 38, 63, 89 and 126 ns; model bench, typical, schematic bias).
+       while the group is in use and pulled to vss otherwise. vbias relaxed with 38, 38, 40 and 47 ns on
+       ranges 00 to 11 with the schematic bias (was 38, 63, 89 and 126 ns), and relaxes with 39.8, 42.2,
+       47.3 and 56.2 ns on the folded, drawn bias (model bench, typical, every block extracted).
      - Model bench's readout at 8 uA with gate_tau on each range (exists).
    * - D11
      - Bit 0, the end-check unit and the half unit are single devices in the gate_p array, and a half unit
@@ -325,7 +327,7 @@ Review of the drawn blocks
 
 The bias, the comparator and the level shifter as drawn were read as netlists, layout scripts, extracted
 netlists and documents, with a CI run on a clean clone and a rerun of the read at 1, 2, 4 and 8 uA on all six
-extracted cells. E1, E2, E4 and E6 belong to the folded bias and stay open.
+extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -341,16 +343,20 @@ extracted cells. E1, E2, E4 and E6 belong to the folded bias and stay open.
        so its operating point puts pd 0.69 V below the read level (typical), and the model's capacitance and
        bootstrap tables are taken with the follower off its read bias.
      - Medium
-     - Open. Every node of the bias gets a DC path on every range, so the deck needs no shunt, and the
-       bench stops when v(pd) is more than 1 mV from the read level.
-     - The model bench's operating-point check and model_readout_sweep (not yet).
+     - Every segment's drain on vbias with its gate on vss when unused, no drain switches, and a
+       pull-down on each open switch pair's middle, so every net of the bias has a DC path on every range.
+       The deck holds pd through 1 MH, needs no shunt (the sampler's reset hold node gets 1 Tohm from the
+       line), and stops when v(pd) is more than 1 mV from vg_read. Bootstrap 0.163 at typical.
+     - The model bench's operating-point check and model_readout_sweep (exist).
    * - E2
      - The drawn bias puts 180 fF of wiring on vbias, 36.6 fF of it to gate_p and 32.2 fF to ihalf, so
        the read at 8 uA (0.389 us) is again slower than at 4 uA (0.363 us, typical).
      - Medium
-     - Open. A vss line between vbias and ihalf and vbias on the track nearest the drains, with an own row
-       holding the read at 8 uA no slower than at 4 uA.
-     - That row and model_readout_sweep (not yet).
+     - vbias on Metal4 over its units' drains and on the channel track nearest the switch rows, a vss track
+       between it and ihalf: 41.7 fF of wiring, 7.9 fF to gate_p and 0.3 fF to ihalf. The reads take
+       0.333 and 0.340 us at 4 and 8 uA (model bench, typical, every block extracted), so the own row
+       readout_8ua_against_4ua (at most 1.0) is still missed at 1.020 and stands in the pending list.
+     - Row readout_8ua_against_4ua and model_readout_sweep (exist).
    * - E3
      - The kit's PCell library writes fixed-name files into the system temp directory, so two KLayout runs
        at once delete each other's files and signoff's side-by-side fault builds fail at random.
@@ -365,8 +371,10 @@ extracted cells. E1, E2, E4 and E6 belong to the folded bias and stay open.
        pull-downs and range inverter, the comparator's reset switches, output inverters and latch, and the
        level shifter's output stage.
      - Low
-     - Open. Every such device, by block, in the datasheet.
-     - The datasheet's voltage-stress section (not yet).
+     - Every device above 3.3 V across its oxide at 3.6 V, idle and reading, by block with its exposure,
+       in the datasheet, from a fast_hot run of the column schematic on every bias range. The plan's own
+       list is not edited here.
+     - The datasheet's voltage-stress section (exists).
    * - E5
      - A clean clone's CI took 40.7 min on 8 cores and about 281 CPU-min, more than a 2-core machine
        finishes inside CI's 120 min.
@@ -379,8 +387,10 @@ extracted cells. E1, E2, E4 and E6 belong to the folded bias and stay open.
    * - E6
      - The drawn bias is 238.8 um wide, so a macro that stacks the blocks is 239 um wide, 34 pixel pitches.
      - Medium
-     - Open. The bias folded into rows no wider than 80 um with the plan's matching.
-     - signoff's area figure and the macro's LEF (not yet).
+     - The bias folded to 78.69 by 120.17 um (9,456 um2): xm2 in three rows with xm1 at their centre,
+       the gate_p array in 7 columns by 17 rows with every group centred, the segments in one row with end
+       dummies. signoff/bias.toml passes.
+     - signoff's area figure (exists) and the macro's LEF (not yet).
    * - E7
      - ``make column`` on a fresh clone stops because the target does not build the layouts that its
        configuration lists.
