@@ -49,7 +49,7 @@ save time v(sel) v(shs) v(shr) v(pd) v(xcolumn.col) v(out_signal) v(out_reset)
 + v(xcolumn.vbias) v(vdd) v(vdd_core) i(vdd_meter) i(vbias_meter) i(vbuffer_meter) i(vsink_meter)
 + i(vcore_meter)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error) v(xcolumn.trim_mode)
-+ v(xcolumn.xsink.gate)
++ v(xcolumn.xsink.gate) v(test_sense)
 * Elsewhere the time step follows the truncation error across the edges, and the 1 us cap only
 * shapes the waits.
 * ngspice lowers trtol from 7 to 1 for any XSPICE device. The reads keep trtol 1 from each sel rise
@@ -82,6 +82,6 @@ wrdata column.dat v(sel) v(shs) v(shr) v(pd) v(xcolumn.col) v(out_signal) v(out_
 + v(xcolumn.vbias) v(vdd) v(vdd_core) i(vdd_meter) i(vbias_meter) i(vbuffer_meter) i(vsink_meter)
 + i(vcore_meter)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error) v(xcolumn.trim_mode)
-+ v(xcolumn.xsink.gate)
++ v(xcolumn.xsink.gate) v(test_sense)
 .endc
 .end
