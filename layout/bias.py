@@ -69,11 +69,13 @@ SEGMENT_PITCH = 6.6
 # channel tracks from the bottom up, nets on one track left to right
 CHANNEL_A1 = ["gate_n", "gate_p"]
 CHANNEL_A2 = ["gate_p", "gate_n", "start", "ibuf"]
-# vbias on the track nearest the switch row, a free track above it; vss lies between it and ihalf
+# vbias on the track nearest the switch row, a free track above it; vss lies below ihalf. A bit that
+# is on is part of vbias, so the bits come next, with free tracks between them, which keeps their
+# lines from the array short and their neighbours far.
 CHANNEL_B = [
-    "vbias", "", "range1", "range0", "range1_n", "range0_n", "off2_mid", "gate58_mid", "code0", "code1",
-    "code2", "code3", "code4", "check_high", "bit0", "bit1", "bit2", "bit3", "bit4", "bit5", "vss", "ihalf",
-    "gate2", "gate34", "gate58",
+    "vbias", "", "bit0", "", "bit1", "", "bit2", "", "bit3", "", "bit4", "", "bit5", "", "range1", "range0",
+    "range1_n", "range0_n", "off2_mid", "gate58_mid", "code0", "code1", "code2", "code3", "code4", "check_high",
+    "vss", "ihalf", "gate2", "gate34", "gate58",
 ]
 
 # gate_p array: slots of the 0.5u by 6u unit, columns along the channel, rows across it
@@ -84,11 +86,15 @@ PITCH_X, PITCH_Y = 7.6, 1.5
 COLUMNS, ROWS = 3, 8
 # groups by drain: xm3 on gate_n, xm4 on gate_p, the thirty fixed units on vbias, bits 4 to 1
 GROUPS = [("gate_n", 11), ("gate_p", 11), ("vbias", 15), ("bit4", 8), ("bit3", 4), ("bit2", 2), ("bit1", 1)]
-# drain tracks over each column, on Metal3; gate_n runs down to channel A2, the others up to channel B
-# vbias has no track here: its line runs on Metal4 over the drains themselves, so no stub of it lies
-# beside a gate line and it stays two layers above them.
+# drain tracks over each column, on Metal3, left to right; gate_n runs down to channel A2, the others
+# up to channel B
 TRACKS = ["gate_n", "ihalf", "bit5", "bit0", "bit1", "bit2", "bit3", "bit4"]
+TRACK_LEFT, TRACK_RIGHT = 0.6, 5.8
 SPARE_PAIRS = 4
+# edges of a row's gate line, in um from the active's outer edge
+LINE_NEAR, LINE_FAR = 0.86, 1.14
+# the vbias and gate_p spines run in the gap right of a column
+GAP = PITCH_X - 0.46
 
 
 def array_slots():
@@ -99,23 +105,62 @@ def array_slots():
     slots = {(0, 0): None, (0, 1): "bit0", (0, -1): "bit5", (1, 0): "ihalf", (2, 0): "spanned", (-1, 0): None,
              (-2, 0): "spanned"}
 
-    # Each pair of slots mirrored through the centre takes one group, handed out along the distance
-    # from the centre in proportion to each group's size, so every group's centroid is the centre and
-    # each spreads over the array as the whole does. The farthest pairs are spare dummies.
+    # The thirty fixed units fill the columns beside the centre but for the pair at their far ends,
+    # so that two vbias spines serve them. Each other pair of slots mirrored through the centre takes one group,
+    # handed out along the distance from the centre in proportion to each group's size, so every
+    # group's centroid is the centre and each bit spreads over the array as the whole does. The
+    # farthest pairs are spare dummies.
+    for line in range(1, ROWS + 1):
+        for column in (1, -1):
+            if (column, line) != (-1, ROWS):
+                slots[(column, line)] = slots[(-column, -line)] = "vbias"
+    groups = [(net, count) for net, count in GROUPS if net != "vbias"]
     free = [(column, line) for line in range(ROWS + 1) for column in range(-COLUMNS, COLUMNS + 1)
             if (line > 0 or column > 0) and (column, line) not in slots]
     free.sort(key=lambda spot: (math.hypot(spot[0] * PITCH_X, spot[1] * PITCH_Y), spot[1], spot[0]))
-    total = sum(count for _, count in GROUPS)
+    total = sum(count for _, count in groups)
     if len(free) != total + SPARE_PAIRS:
         raise DrawError(f"{len(free)} slot pairs for {total} unit pairs and {SPARE_PAIRS} spares")
-    given = {net: 0 for net, _ in GROUPS}
+    if sum(net == "vbias" for net in slots.values()) != 2 * dict(GROUPS)["vbias"]:
+        raise DrawError("the fixed units do not fill their columns")
+    given = {net: 0 for net, _ in groups}
     for index, spot in enumerate(free[:total]):
-        net = max(GROUPS, key=lambda group: group[1] * (index + 1) / total - given[group[0]])[0]
+        net = max(groups, key=lambda group: group[1] * (index + 1) / total - given[group[0]])[0]
         given[net] += 1
         slots[spot] = slots[(-spot[0], -spot[1])] = net
     for spot in free[total:]:
         slots[spot] = slots[(-spot[0], -spot[1])] = None
     return slots
+
+
+def track_offsets(slots):
+    """x of each drain track in its column, from the column's left: only the column's own nets, spread
+    evenly so that neighbouring tracks couple as little as they can."""
+    present = {}
+    for (column, _), net in slots.items():
+        if net in TRACKS:
+            # the half unit's drain ends in the next column
+            present.setdefault(column + (1 if net == "ihalf" else 0), set()).add(net)
+    offsets = {}
+    for column, nets in present.items():
+        ordered = [net for net in TRACKS if net in nets]
+        pitch = (TRACK_RIGHT - TRACK_LEFT) / max(len(ordered) - 1, 1)
+        for index, net in enumerate(ordered):
+            offset = TRACK_RIGHT - (len(ordered) - 1 - index) * pitch
+            offsets[(column, net)] = round(offset / 0.005) * 0.005
+    return offsets
+
+
+def gate_side(line):
+    """+1 where a row's gates join the gate line above it, -1 below."""
+    # Rows pair up about a line between them; row 0 has its own line above it, and rows 1 and
+    # -1 begin the pairs on either side, so the pattern is point-symmetric about the centre. The
+    # edge rows hold only dummies and face out.
+    if abs(line) > ROWS:
+        return -1 if line > 0 else 1
+    if line == 0:
+        return 1
+    return 1 if (line % 2 == 1) == (line > 0) else -1
 
 
 def beta_row(sheet, devices, x, y, gap):
@@ -231,14 +276,15 @@ def draw_bias(layout):
         return array_left + (column + COLUMNS + 1) * PITCH_X
 
     array_right = slot_x(COLUMNS + 1) + UNIT_LENGTH
-    spine_left, spine_right = array_left - 0.9, array_right + 0.9
-    array_lines = [spine_left, spine_right]
-    for column in range(-COLUMNS, COLUMNS + 1):
-        array_lines += [slot_x(column) + 0.8 + 0.5 * index for index in range(len(TRACKS))]
-        array_lines.append(slot_x(column) + UNIT_LENGTH - 0.15)
-    down_lines = [spine_left, spine_right, slot_x(-COLUMNS - 1) + 0.15]
-    down_lines += [slot_x(column) + 0.8 for column in range(-COLUMNS, COLUMNS + 1)
-                   if "gate_n" in (slots[(column, line)] for line in range(-ROWS, ROWS + 1))]
+    well_left, well_right = array_left - 0.9, array_right + 0.9
+    gate_spine_x = slot_x(-COLUMNS - 1) + GAP
+    vdd_x = slot_x(-COLUMNS - 1) + 0.15
+    columns = range(-COLUMNS, COLUMNS + 1)
+    offsets = track_offsets(slots)
+    array_lines = [gate_spine_x, vdd_x] + [slot_x(column) + GAP for column in columns]
+    array_lines += [slot_x(column) + offset for (column, _), offset in offsets.items()]
+    down_lines = [gate_spine_x, vdd_x]
+    down_lines += [slot_x(column) + offset for (column, net), offset in offsets.items() if net == "gate_n"]
 
     # startup PMOS, the buffer reference and the resistor above channel A2, facing down into it
     parts_y = channel_a2.top + 1.6
@@ -282,7 +328,7 @@ def draw_bias(layout):
 
     # the array above the parts, between two vdd rails
     parts_top = max(rail_2.box.top, resistor.box.top, rail_n0.box.top)
-    rail_n1 = sheet.place("ntap1", {"w": f"{spine_right - spine_left + 0.6:.2f}u", "l": "1u"}, spine_left - 0.3,
+    rail_n1 = sheet.place("ntap1", {"w": f"{well_right - well_left + 0.6:.2f}u", "l": "1u"}, well_left - 0.3,
                           parts_top + 2.0)
     vdd_1 = rail_n1.strips[0].center().y
 
@@ -290,9 +336,9 @@ def draw_bias(layout):
         return rail_n1.active.top + 0.8 + (line + ROWS + 1) * PITCH_Y
 
     array_top = slot_y(ROWS + 1) + 0.5
-    rail_n2 = sheet.place("ntap1", {"w": f"{spine_right - left - 0.7:.2f}u", "l": "1u"}, left + 1.0, array_top + 0.8)
+    rail_n2 = sheet.place("ntap1", {"w": f"{well_right - left - 0.7:.2f}u", "l": "1u"}, left + 1.0, array_top + 0.8)
     vdd_2 = rail_n2.strips[0].center().y
-    well = pya.DBox(spine_left - 0.92, rail_n1.active.bottom - 0.62, spine_right + 0.92, rail_n2.active.top + 0.62)
+    well = pya.DBox(well_left - 0.92, rail_n1.active.bottom - 0.62, well_right + 0.92, rail_n2.active.top + 0.62)
 
     # range inverters' PMOS in the array's well above rail 2, the switch row on its own vss rail
     switch_y = rail_n2.active.top + 1.5 + 1.6
@@ -313,49 +359,59 @@ def draw_bias(layout):
     sheet.cover("ThickGateOx", pya.DBox(rail_b.box.left - 0.3, rail_n2.active.top + 0.62, rail_b.box.right + 0.3,
                                         max(device.box.top for device in switches)))
 
-    # the array
-    sheet.pad_vias = False
+    # The array's gates join on poly lines under a Metal1 plane on vdd, which holds the sources and
+    # leaves holes only around the drains, so no drain, track or spine above it couples to gate_p.
+    dbu = layout.dbu
+    holes = pya.Region()
     lowest, highest = {}, {}
+
+    def hole(x1, y1, x2, y2, margin=0.22):
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).enlarged(margin, margin)
+        holes.insert(box.to_itype(dbu))
 
     def unit(column, line, net, length=UNIT_LENGTH, offset=0.0):
         x, y = slot_x(column) + offset, slot_y(line)
-        sheet.place("pmosHV", HALF if length == HALF_LENGTH else UNIT, x, y)
-        gate_x, gate_y = x + length / 2, y + 0.85
-        drain_x = x + length - 0.15
-        sheet.rect("Metal1", slot_x(column) + 0.005, y, x + 0.295, y + 0.5)
-        sheet.rect("Metal1", drain_x - 0.145, y, drain_x + 0.145, y + 0.5)
-        sheet.rect("GatPoly", gate_x - 0.15, y + 0.6, gate_x + 0.15, gate_y)
+        side = gate_side(line)
 
-        # source to the column's vdd line; the patch meets Metal2's minimum area between the gate lines
-        vdd_x = slot_x(column) + 0.15
-        sheet.via("Metal1", "Metal3", vdd_x, y + 0.25)
-        sheet.rect("Metal2", vdd_x - 0.18, y + 0.03, vdd_x + 0.18, y + 0.47)
+        def level(depth):
+            # y at a depth from the active's outer edge towards its gate line
+            return y + depth if side > 0 else y + 0.5 - depth
+
+        sheet.place("pmosHV", HALF if length == HALF_LENGTH else UNIT, x, y)
+        drain_x = x + length - 0.15
         if net is None:
-            sheet.via("GatPoly", "Metal1", gate_x, gate_y)
-            sheet.rect("Metal1", slot_x(column) + 0.005, gate_y - 0.13, drain_x + 0.145, gate_y + 0.13)
-            sheet.rect("Metal1", slot_x(column) + 0.005, y, x + 0.295, gate_y)
-            sheet.rect("Metal1", drain_x - 0.145, y, drain_x + 0.145, gate_y)
+            # a dummy's gate to the plane on the outer side, away from the facing row's contacts
+            neck = x + (2.0 if side > 0 else length - 2.0)
+            sheet.rect("GatPoly", neck - 0.15, level(-0.1), neck + 0.15, level(-0.5))
+            sheet.via("GatPoly", "Metal1", neck, level(-0.35))
             return
-        sheet.via("GatPoly", "Metal2", gate_x, gate_y)
-        sheet.rect("Metal1", gate_x - 0.2, gate_y - 0.13, gate_x + 0.2, gate_y + 0.13)
+        sheet.rect("GatPoly", x + 0.34, level(0.6), x + length - 0.34, level(LINE_NEAR + 0.05))
+        sheet.rect("Metal1", drain_x - 0.145, level(0), drain_x + 0.145, level(0.5))
         if net == "gate_p":
-            sheet.rect("Metal1", drain_x - 0.145, y, drain_x + 0.145, gate_y)
-            sheet.via("Metal1", "Metal2", drain_x, gate_y)
+            # the diode's drain reaches its gate through a contact beside the active
+            contact_x = x + length - 0.5
+            sheet.via("GatPoly", "Metal1", contact_x, level(0.8))
+            sheet.rect("Metal1", contact_x - 0.13, level(0.5), drain_x + 0.145, level(1.0))
+            hole(contact_x - 0.13, level(0), drain_x + 0.145, level(1.0))
             return
-        track_column = column + (1 if length == HALF_LENGTH else 0)
+        # The plane keeps the least space on the gate's side, over the gate line, and stands back
+        # elsewhere, since each drain on vbias or on a bit that is on loads vbias.
+        next_x = slot_x(column + (2 if length == HALF_LENGTH else 1))
+        hole(drain_x - 0.365, level(-0.6), next_x, level(0.72), 0.0)
+        middle = level(0.25)
+        sheet.via("Metal1", "Metal2", drain_x, middle)
         if net == "vbias":
-            track_x = drain_x
-            sheet.via("Metal1", "Metal4", drain_x, y + 0.25)
-            for layer in ("Metal2", "Metal3"):
-                sheet.rect(layer, drain_x - 0.18, y + 0.03, drain_x + 0.18, y + 0.47)
+            track_x = slot_x(column) + GAP
+            sheet.rect("Metal2", drain_x, middle - 0.13, track_x, middle + 0.13)
+            sheet.via("Metal2", "Metal4", track_x, middle)
         else:
-            track_x = slot_x(track_column) + 0.8 + 0.5 * TRACKS.index(net)
-            sheet.via("Metal1", "Metal2", drain_x, y + 0.25)
-            sheet.rect("Metal2", track_x - 0.1, y + 0.15, drain_x, y + 0.35)
-            sheet.via("Metal2", "Metal3", track_x, y + 0.25)
+            track_column = column + (1 if length == HALF_LENGTH else 0)
+            track_x = slot_x(track_column) + offsets[(track_column, net)]
+            sheet.rect("Metal2", track_x - 0.1, middle - 0.1, drain_x, middle + 0.1)
+            sheet.via("Metal2", "Metal3", track_x, middle)
         key = (track_x, net)
-        lowest[key] = min(lowest.get(key, y), y)
-        highest[key] = max(highest.get(key, y), y)
+        lowest[key] = min(lowest.get(key, middle), middle)
+        highest[key] = max(highest.get(key, middle), middle)
 
     for column in range(-COLUMNS - 1, COLUMNS + 2):
         for line in range(-ROWS - 1, ROWS + 2):
@@ -363,6 +419,8 @@ def draw_bias(layout):
             net = None if edge else slots[(column, line)]
             if net == "spanned":
                 continue
+            if net is None and not edge and line == 1:
+                raise DrawError("a dummy in row 1 would face row 0's gate line")
             if (column, line) in ((1, 0), (-1, 0)):
                 # The half unit is one 12 um device over two slots, and its dummy mirrors it.
                 start = min(column, column * 2)
@@ -370,42 +428,47 @@ def draw_bias(layout):
                 continue
             unit(column, line, net)
 
-    # gate lines between the rows, joined by a spine at each side that runs down to channel A2
+    # gate lines from the gap left of the array to the last unit's gate, each tied to the gate_p spine
+    line_right = slot_x(COLUMNS) + UNIT_LENGTH - 0.34
+    contacts = []
     for line in range(-ROWS, ROWS + 1):
-        y = slot_y(line) + 0.85
-        sheet.rect("Metal2", spine_left, y - 0.1, spine_right, y + 0.1)
-        for x in (spine_left, spine_right):
-            sheet.via("Metal2", "Metal3", x, y)
-    for x in (spine_left, spine_right):
-        sheet.rect("Metal3", x - 0.15, slot_y(-ROWS) + 0.85, x + 0.15, slot_y(ROWS) + 0.85)
-        drop(sheet, channel_a2, "gate_p", x, slot_y(-ROWS) + 0.85, bottom="Metal3")
+        if gate_side(line) < 0:
+            continue
+        near, far = slot_y(line) + LINE_NEAR, slot_y(line) + LINE_FAR
+        middle = (near + far) / 2
+        sheet.rect("GatPoly", gate_spine_x - 0.15, near, line_right, far)
+        sheet.rect("GatPoly", gate_spine_x - 0.15, middle - 0.15, gate_spine_x + 0.15, middle + 0.15)
+        sheet.poly_contact(gate_spine_x, middle)
+        sheet.via("Metal1", "Metal3", gate_spine_x, middle)
+        hole(gate_spine_x - 0.2, middle - 0.25, gate_spine_x + 0.2, middle + 0.25)
+        contacts.append(middle)
+    sheet.rect("Metal3", gate_spine_x - 0.15, min(contacts), gate_spine_x + 0.15, max(contacts))
+    drop(sheet, channel_a2, "gate_p", gate_spine_x, min(contacts), bottom="Metal3")
 
-    # vdd lines over the source ends, between the rails; the first one on down to the startup rail
-    for column in range(-COLUMNS - 1, COLUMNS + 2):
-        x = slot_x(column) + 0.15
-        bottom = vdd_0 if column == -COLUMNS - 1 else vdd_1
-        sheet.rect("Metal3", x - 0.15, bottom, x + 0.15, vdd_2)
-        for y in sorted({bottom, vdd_1, vdd_2}):
-            sheet.via("Metal1", "Metal3", x, y)
-            sheet.rect("Metal2", x - 0.18, y - 0.22, x + 0.18, y + 0.22)
+    # the plane, over the rails so that it meets both, and the vdd line down to the startup rail
+    plane = pya.Region(pya.DBox(array_left, rail_n1.strips[0].bottom, array_right,
+                                rail_n2.strips[0].top).to_itype(dbu)) - holes
+    # slivers between two holes a row apart go, so the plane keeps Metal1's least width
+    plane = plane.sized(-90).sized(90)
+    sheet.cell.shapes(sheet.layer("Metal1")).insert(plane)
+    sheet.rect("Metal3", vdd_x - 0.15, vdd_0, vdd_x + 0.15, vdd_1)
+    for y in (vdd_0, vdd_1):
+        sheet.via("Metal1", "Metal3", vdd_x, y)
 
-    # drain tracks to the channels
+    # drain tracks to the channels, and the vbias spines in the gaps up to channel B
     up_lines = []
     for (x, net), y in lowest.items():
+        if net == "vbias":
+            spine(sheet, x, [(y, "Metal4"), (channel_b.tap(net, x), "Metal2")])
+            continue
         if net == "gate_n":
             track = channel_a2.tap(net, x)
-            sheet.rect("Metal3", x - 0.1, track, x + 0.1, highest[(x, net)] + 0.25)
-        elif net == "vbias":
-            continue
+            sheet.rect("Metal3", x - 0.1, track, x + 0.1, highest[(x, net)])
         else:
             track = channel_b.tap(net, x)
-            sheet.rect("Metal3", x - 0.1, y + 0.25, x + 0.1, track)
+            sheet.rect("Metal3", x - 0.1, y, x + 0.1, track)
             up_lines.append(x)
         sheet.via("Metal2", "Metal3", x, track)
-    sheet.pad_vias = True
-    for (x, net), y in lowest.items():
-        if net == "vbias":
-            spine(sheet, x, [(y + 0.25, "Metal4"), (channel_b.tap(net, x), "Metal2")])
     sheet.cover("pSD", pya.DBox(slot_x(-COLUMNS - 1) - 0.18, slot_y(-ROWS - 1) - 0.4, array_right + 0.18, array_top + 0.4))
 
     # segment row above channel B, facing down into it, on a vss rail of its own
