@@ -274,15 +274,18 @@ The bias is folded into a strip 78.69 um wide, the sink's width, so that the col
 as one strip. xm2's 32 fingers stand in three rows of 12, 8 and 12 with xm1's four fingers at the centre of
 the middle row, a dummy finger at each row end. Every PMOS unit on gate_p (xm3 and xm4 as 22 units each,
 the 62 DAC units and the half unit) stands in one array of 7 columns by 17 rows at a pitch of 7.6 by 1.5 um
-inside a ring of dummies tied to vdd, each group placed in pairs mirrored through the array's centre, so
-that every multi-unit group shares the centre as its centroid. Bit 0 sits one row pitch (1.5 um) above the
-centre and the end-check unit one pitch below it, so their gradient errors are equal and opposite. The half
-unit is one 12 um device over two slots, mirrored by a 12 um dummy. The eight vbias diode segments stand in
-one row with a dummy at each end, turned a quarter to fit the width, and the rppd resistor is the kit's
-PCell folded into ten stripes. vbias runs on Metal4 over its units' drains, away from the gate lines, and on
-the channel track nearest the switch rows, with a vss track between it and ihalf. Its wiring is 41.7 fF,
-15.1 fF of it to vss, 7.6 fF to vdd, 7.9 fF to gate_p and 0.3 fF to ihalf (signoff extract of the bias at
-commit e87f3bc).
+inside a ring of dummies tied to vdd. The thirty fixed units fill the two columns beside the centre, and
+every other group is placed in pairs mirrored through the array's centre, handed out by distance from it,
+so that every multi-unit group shares the centre as its centroid and each bit spreads over the array.
+Bit 0 sits one row pitch (1.5 um) above the centre and the end-check unit one pitch below it, so their
+gradient errors are equal and opposite. The half unit is one 12 um device over two slots, mirrored by a
+12 um dummy. The units' gates join on poly lines under a Metal1 plane tied to vdd, which carries their
+sources, so no line above the array couples to gate_p. The eight vbias diode segments stand in one row with
+a dummy at each end, turned a quarter to fit the width, and the rppd resistor is the kit's PCell folded into
+ten stripes. vbias runs on two Metal4 spines between the array's columns and on the channel track nearest
+the switch rows, with a free track beside it, the DAC's bit lines above it and a vss track between it and
+ihalf. Its wiring is 32.8 fF, 12.9 fF of it to vss, 9.8 fF to vdd, 0.34 fF to gate_p and 0.2 fF to ihalf
+(signoff extract of the bias at commit fa3b803).
 In the comparator, the input pair is a cross-coupled
 quad of 10 um halves, both latch pairs, their reset switches, the output inverters and the NAND latch are
 mirrored about the centre line with out_p and out_n routed as mirror images, and the shift down to

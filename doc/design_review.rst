@@ -246,8 +246,8 @@ D5, D6, D8's macro row and D9 belong to the column macro, which is not drawn yet
      - Medium
      - Unused vbias diode segments have their gates taken off vbias (D10). With the schematic bias the
        reads took 0.655, 0.428, 0.315 and 0.300 us at 1, 2, 4 and 8 uA (read deck, typical). On the folded,
-       drawn bias they take 0.660, 0.435, 0.333 and 0.340 us (model bench, typical, every block
-       extracted), so the 8 uA read is 2% slower than the 4 uA read again (E2). The datasheet's main curve is the settling error on a
+       drawn bias they take 0.656, 0.431, 0.327 and 0.318 us (model bench, typical, every block
+       extracted, E2). The datasheet's main curve is the settling error on a
        log axis with the 0.25 mV line, transistors and model.
      - Model bench prints gate_tau and the transistor and model readout on each range (row
        model_readout_sweep); doc/settling.png from ``make plots`` (exist).
@@ -311,8 +311,8 @@ D5, D6, D8's macro row and D9 belong to the column macro, which is not drawn yet
      - Medium
      - The plan states the right rule. Each switched segment group has its own gate node, passed to vbias
        while the group is in use and pulled to vss otherwise. vbias relaxed with 38, 38, 40 and 47 ns on
-       ranges 00 to 11 with the schematic bias (was 38, 63, 89 and 126 ns), and relaxes with 39.8, 42.2,
-       47.3 and 56.2 ns on the folded, drawn bias (model bench, typical, every block extracted).
+       ranges 00 to 11 with the schematic bias (was 38, 63, 89 and 126 ns), and relaxes with 39.8, 39.8,
+       44.7 and 53.1 ns on the folded, drawn bias (model bench, typical, every block extracted).
      - Model bench's readout at 8 uA with gate_tau on each range (exists).
    * - D11
      - Bit 0, the end-check unit and the half unit are single devices in the gate_p array, and a half unit
@@ -352,10 +352,11 @@ extracted cells.
      - The drawn bias puts 180 fF of wiring on vbias, 36.6 fF of it to gate_p and 32.2 fF to ihalf, so
        the read at 8 uA (0.389 us) is again slower than at 4 uA (0.363 us, typical).
      - Medium
-     - vbias on Metal4 over its units' drains and on the channel track nearest the switch rows, a vss track
-       between it and ihalf: 41.7 fF of wiring, 7.9 fF to gate_p and 0.3 fF to ihalf. The reads take
-       0.333 and 0.340 us at 4 and 8 uA (model bench, typical, every block extracted), so the own row
-       readout_8ua_against_4ua (at most 1.0) is still missed at 1.020 and stands in the pending list.
+     - vbias on two Metal4 spines between the array's columns and on the channel track nearest the switch
+       rows, a vss track between it and ihalf, the array's gates on poly lines under a Metal1 plane tied
+       to vdd, and the DAC's bit lines, which join vbias through the closed switches, spread apart: 32.8 fF
+       of wiring on vbias, 0.34 fF to gate_p and 0.2 fF to ihalf. The reads take 0.3267 and 0.3180 us at 4
+       and 8 uA (model bench, typical, every block extracted), 0.973, against 1.020 with the first fold.
      - Row readout_8ua_against_4ua and model_readout_sweep (exist).
    * - E3
      - The kit's PCell library writes fixed-name files into the system temp directory, so two KLayout runs
@@ -387,7 +388,7 @@ extracted cells.
    * - E6
      - The drawn bias is 238.8 um wide, so a macro that stacks the blocks is 239 um wide, 34 pixel pitches.
      - Medium
-     - The bias folded to 78.69 by 120.17 um (9,456 um2): xm2 in three rows with xm1 at their centre,
+     - The bias folded to 78.69 by 123.8 um (9,739 um2): xm2 in three rows with xm1 at their centre,
        the gate_p array in 7 columns by 17 rows with every group centred, the segments in one row with end
        dummies. signoff/bias.toml passes.
      - signoff's area figure (exists) and the macro's LEF (not yet).

@@ -345,11 +345,28 @@ gone and the row layout unchanged, the 8 uA read slowed from 0.389 to 0.395 us a
 there reached -14.3% at typical; the folded layout removed that.
 
 The row-shaped bias put 180 fF of wiring on vbias, 36.6 fF of it to gate_p and 32.2 fF to ihalf. The
-first fold still gave 65.4 fF, with the array's vbias lines on Metal3 and long switch connections. vbias
-now runs on Metal4 straight over its units' drains, lands on the channel track nearest the switch rows,
-and a vss track lies between it and ihalf: 41.7 fF, 15.1 to vss, 7.6 to vdd, 7.9 to gate_p, 0.3 to ihalf
-(signoff extract of the folded bias). The fold itself met a segment row that slid off the cell, a gate_n
+first fold still gave 65.4 fF, with the array's vbias lines on Metal3 and long switch connections. With
+vbias on Metal4 straight over its units' drains, on the channel track nearest the switch rows and with a
+vss track between it and ihalf, it came to 41.7 fF, 15.1 to vss, 7.6 to vdd, 7.9 to gate_p and 0.3 to
+ihalf (signoff extract of the folded bias at e87f3bc). The fold itself met a segment row that slid off the cell, a gate_n
 to gate_p short where two Metal4 links' via pads touched, the n-well and thick-oxide rules at the start-up
 PMOS and the switch row, Metal1 and Via1 spacing on the vbias track, dummy fingers not dropped by LVS
 until their gates were tied to their own strips, and an open range-inverter source; each was fixed in
 the script.
+
+8 uA read slower than the 4 uA read on the folded bias
+------------------------------------------------------
+
+With vbias at 41.7 fF the reads took 0.3331 us at 4 uA and 0.3398 us at 8 uA (1.020, model bench, typical,
+every block extracted), against 0.95 with every block from its schematic. Deleting wiring capacitors from
+the bias's extraction, as a diagnosis only, showed that vbias's own wiring and the wiring of the DAC's gate
+line gate_p, which the line's kick on vbias reaches through the units' gate-drain capacitance and which
+then recovers slowly, both set the gap, and that the DAC's bit lines load vbias through the closed switches:
+at code 12 bit3 and bit2 carried 63.8 and 37.0 fF, mostly from neighbouring tracks 0.3 um apart. The
+array's gates now join on poly lines under a Metal1 plane tied to vdd, the fixed units fill the two columns
+beside the centre so that two vbias spines serve them, and the bit tracks are spread with free tracks
+between them. A first candidate with the plane alone gave 1.007, its vbias at 46.4 fF because drain strips
+faced the plane at 0.22 um, and a first draw of the plane's gate contacts failed M1.d in nine places. The
+kept layout gives 0.3267 and 0.3180 us (0.973), vbias 32.8 fF with 0.34 fF to gate_p, gate_p's coupling to
+vbias and the bits almost gone and its capacitance to vdd up from 148 to 191 fF (model bench and signoff
+extract, typical, at fa3b803).
