@@ -52,14 +52,19 @@ save time v(sel) v(shs) v(shr) v(pd) v(xcolumn.col) v(out_signal) v(out_reset)
 + v(xcolumn.xsink.gate) v(test_sense)
 * Elsewhere the time step follows the truncation error across the edges, and the 1 us cap only
 * shapes the waits.
-* ngspice lowers trtol from 7 to 1 for any XSPICE device. The reads keep trtol 1 from each sel rise
-* to just before sel falls, since at 7 the photodiode's hard reset from a discharged level ends 4 to
-* 7 mV high and the lag reads 3 points high. The power-up, the trim search, the one-shot and
-* exposure of each row and the power cycle, whose figures do not move, run at 7 with half the points.
+* ngspice lowers trtol from 7 to 1 for any XSPICE device. The power-up keeps trtol 1, since at 7 one
+* slow_cold mismatch sample stopped there with a time step too small, and so do the reads from each sel
+* rise to just before sel falls, since at 7 the photodiode's hard reset from a discharged level ends 4
+* to 7 mV high and the lag reads 3 points high. The trim search, the one-shot and exposure of each row
+* and the power cycle, whose figures do not move, run at 7 with half the points.
+set xtrtol=1
+stop when time > $&search_from
+tran 20n $&stop 0 1u
 set xtrtol=7
+delete all
 let reads_from = read_start - 5e-6
 stop when time > $&reads_from
-tran 20n $&stop 0 1u
+resume
 let row_start = read_start
 while row_start < power_down - 1e-9
   let relaxed_from = row_start + quiet_from

@@ -41,8 +41,9 @@ def row_windows(start_of_row, rows):
 
 def timeline():
     """The times that decks measure at, as vectors of their control language."""
-    names = {"trim_clock_first": t.TRIM_CLOCK_FIRST, "trim_clock_period": t.TRIM_CLOCK_PERIOD,
-             "trim_clock_count": t.TRIM_CLOCK_COUNT, "code_capture": t.CODE_CAPTURE,
+    names = {"search_from": t.TRIM_START, "trim_clock_first": t.TRIM_CLOCK_FIRST,
+             "trim_clock_period": t.TRIM_CLOCK_PERIOD, "trim_clock_count": t.TRIM_CLOCK_COUNT,
+             "code_capture": t.CODE_CAPTURE,
              "read_start": t.READ_START, "row": t.ROW, "sink_from": t.SINK_WINDOW[0],
              "sink_to": t.SINK_WINDOW[1], "quiet_from": t.QUIET[0], "quiet_to": t.QUIET[1],
              "power_down": t.POWER_DOWN, "stop": t.STOP}

@@ -371,8 +371,8 @@ figures). The rows bias_trimmed and stored_code_bias use the code found at each 
 so they do not show this drift. The readout's tail constant, near C UT / Ib, stays nearly flat with a PTAT
 current, so the readout moves little with the 27 C code held:
 
-.. list-table:: Typical process, 3.3 V, code 12 found at 27 C and held (``make model-records``, transistors
-   and model, extracted core, at commit 0aacdaf)
+.. list-table:: Typical process, 3.3 V, code 12 found at 27 C and held (model records of ``make model-records``,
+   transistors and model, every block extracted, at commit f5c553c)
    :header-rows: 1
 
    * - Temperature (C)
@@ -382,18 +382,18 @@ current, so the readout moves little with the 27 C code held:
      - Code nearest 2 uA there
    * - -20
      - 1.760
-     - 0.424
-     - 0.441
+     - 0.399
+     - 0.425
      - 18
    * - 27
      - 2.021
-     - 0.454
-     - 0.484
+     - 0.431
+     - 0.469
      - 12
    * - 70
      - 2.263
-     - 0.485
-     - 0.502
+     - 0.465
+     - 0.490
      - 7
 
 A part trimmed once at 27 C and run at -20 or 70 C is therefore outside the 1.9 to 2.1 uA of the bias
@@ -744,8 +744,10 @@ Reported figures (energy_2ua_pj and energy_8ua_pj).
 
 ``make model-records``, which runs outside CI, runs the model over the whole swing at each corner and writes
 its gain at 200 mV and its linear swing to build/records/transfer_summary.csv, to be set beside the column
-bench's linear_swing row. With one slope factor the model's transfer is a straight line until the sink
-leaves saturation.
+bench's rows. At commit f5c553c, with every block extracted, the model gave a gain at 200 mV of 0.834,
+0.816, 0.806 and 0.843 and a linear swing of at least 1.00 V, 0.773 V, 0.881 V and at least 1.01 V at
+typical, slow_cold, slow_hot and fast_hot. With one slope factor the model's transfer is a straight line
+until the sink leaves saturation.
 
 The planted fault gate_return fires the sink's one-shot at sel rise instead of after sel falls, in the
 schematic and the layout, so the gate returns from vdd during the read. The model, which cannot know it,
