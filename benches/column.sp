@@ -52,20 +52,14 @@ save time v(sel) v(shs) v(shr) v(pd) v(xcolumn.col) v(out_signal) v(out_reset)
 + v(xcolumn.xsink.gate) v(test_sense)
 * Elsewhere the time step follows the truncation error across the edges, and the 1 us cap only
 * shapes the waits.
-* ngspice lowers trtol from 7 to 1 for any XSPICE device. The power-up keeps trtol 1, since at 7 one
-* slow_cold mismatch sample stopped there with a time step too small, and so do the reads from each sel
-* rise to just before sel falls, since at 7 the photodiode's hard reset from a discharged level ends 4
-* to 7 mV high and the lag reads 3 points high. The trim search, the one-shot and exposure of each row
-* and the power cycle, whose figures do not move, run at 7 with half the points.
-set xtrtol=1
-stop when time > $&search_from
-tran 20n $&stop 0 1u
-set xtrtol=7
-delete all
-let reads_from = read_start - 5e-6
-stop when time > $&reads_from
-resume
+* ngspice lowers trtol from 7 to 1 for any XSPICE device. Only the one-shot and the exposure of each
+* row, after its samples are held, run at 7, which takes half the points there and moves no figure.
+* Elsewhere 7 is not safe: the photodiode's hard reset from a discharged level ends 4 to 7 mV high and
+* the lag reads 3 points high, one slow_cold mismatch sample stopped in the power-up with a time step
+* too small, and a trim run stopped at a trim_clk edge at fast_hot.
 let row_start = read_start
+stop when time > $&read_start
+tran 20n $&stop 0 1u
 while row_start < power_down - 1e-9
   let relaxed_from = row_start + quiet_from
   let relaxed_to = row_start + quiet_to
@@ -79,6 +73,7 @@ while row_start < power_down - 1e-9
   resume
   let row_start = row_start + row
 end
+set xtrtol=1
 delete all
 resume
 set wr_singlescale

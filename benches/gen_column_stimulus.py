@@ -41,7 +41,7 @@ def row_windows(start_of_row, rows):
 
 def timeline():
     """The times that decks measure at, as vectors of their control language."""
-    names = {"search_from": t.TRIM_START, "trim_clock_first": t.TRIM_CLOCK_FIRST,
+    names = {"trim_clock_first": t.TRIM_CLOCK_FIRST,
              "trim_clock_period": t.TRIM_CLOCK_PERIOD, "trim_clock_count": t.TRIM_CLOCK_COUNT,
              "code_capture": t.CODE_CAPTURE,
              "read_start": t.READ_START, "row": t.ROW, "sink_from": t.SINK_WINDOW[0],

@@ -25,20 +25,12 @@ rcode1 code_in1 0 10k
 rcode0 code_in0 0 10k
 
 .control
-* ngspice lowers trtol from 7 to 1 for any XSPICE device. The search's codes, test_sense and the sink
-* current do not move at 7, which takes half the points, but the power-up keeps 1, since at 7 a column
-* run stopped there with a time step too small.
-set xtrtol=1
 save time v(test_sense) v(vdd_core) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error)
 + v(xcolumn.trim_mode) v(xcolumn.decision) i(vsink_meter)
 
 * through the sink's window in the second row after the trim, with the step capped only in the waits
 let trim_stop = read_start + row + sink_to + 50e-9
-stop when time > $&search_from
 tran 20n $&trim_stop 0 1u
-set xtrtol=7
-delete all
-resume
 
 * code just before each rising edge of trim_clk, test_sense just before each strobe
 let step = 1

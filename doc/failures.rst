@@ -300,11 +300,17 @@ circuit without them. At trtol 7 throughout, the trim bench gave the same codes,
 the sink current within 0.01% in 51 s instead of 84 s, but the column bench read the dark line 7.5 mV high,
 the lag 34.6% instead of 30.3% and the gain 0.5% high (typical, every block extracted): the photodiode's hard
 reset from its power-up level ends about 10 mV high when the step follows the looser error, and a tone that
-held the step near 16 ns across the reset, or near 0.5 ns for its first 80 ns, left 4 mV of it. The trim
-bench now runs at trtol 7, and the column bench at trtol 7 except from each sel rise to just before sel
-falls, switched by stopping and resuming the run. Its figures match the run at trtol 1 within 0.1 mV and
-0.1% at typical, slow_hot and fast_hot, except the idle current, a largest leakage value of 0.3 to 4 nA
-against 10 nA, which moved by up to 1 nA; it runs in 215 s instead of 280 s at typical.
+held the step near 16 ns across the reset, or near 0.5 ns for its first 80 ns, left 4 mV of it. The column
+bench then ran at trtol 7 except from each sel rise to just before sel falls, switched by stopping and
+resuming the run, and the trim bench at 7 throughout. Two CI runs then stopped with a time step too small:
+at f5c553c the column bench's slow_cold mismatch sample 3 at 4.55 us, in the power-up (it completes at
+trtol 1), and at 002c8f5 the trim bench in the comparator's configuration at fast_hot at 100.005 us, at a
+trim_clk edge, on the sink's gate node. trtol 7 is therefore kept only where each row's one-shot and
+exposure run after its samples are held, which passed every column run of both CIs, and the trim bench
+and the rest of the column bench are back at trtol 1. With the trim search at 7 as well, the column's
+figures matched the run at trtol 1 throughout within 0.1 mV and 0.1% at typical, slow_hot and fast_hot
+(row-shaped bias), except the idle current, a largest leakage value of 0.3 to 4 nA against 10 nA, which
+moved by up to 1 nA.
 
 Comparator offset bench at a fixed fine step
 --------------------------------------------
