@@ -688,7 +688,7 @@ Soft-reset lag
 Soft reset, 1 us long (rst from 3.2 to 4.2 us of the row), returns the photodiode only part of the way
 after a bright frame, which is the known cost of soft reset in a 3T pixel. The first frame after a step
 from dark to a 200 mV exposure reads low by 30.3% at typical, 18.1% at slow_cold, 22.8% at slow_hot and
-43.5% at fast_hot (lag_pct, column bench, CI run at b7fc166, every block extracted). Steady exposures read correctly, and the gain and swing rows
+43.6% at fast_hot (lag_pct, column bench, CI run at 5298016, every block extracted). Steady exposures read correctly, and the gain and swing rows
 are taken on the second of two repeated frames of each exposure (the third of three for the first, dark
 exposure), where a further frame moves the held signal by less than 0.2 mV. A flushed reset (hard, then soft) would
 remove the lag and is not part of this design.
@@ -703,11 +703,11 @@ row selected and the signal sample tracking, and adds:
 - the soft reset's kT/2C on the 20 fF photodiode, in each of the two samples (383.7 uV differential at the
   held outputs, through the 0.843 gain from the photodiode);
 - the sampled kT/C on each 0.5 pF capacitor (128.6 uV);
-- the line's noise, differenced over the 4.2 us between the two samples (87.5 uV);
+- the line's noise, differenced over the 4.2 us between the two samples (89.1 uV);
 - the two buffers' own noise (120.9 uV), which overlaps the sampled kT/C, so the sum errs high.
 
-The total is 431 uV rms differential against the specification's 450 uV stretch limit (noise bench,
-typical, extracted core, the CI run at commit 0aacdaf).
+The total is 431.7 uV rms differential against the specification's 450 uV stretch limit (noise bench,
+typical, every block extracted, the CI run at commit 5298016).
 
 Real-number model
 -----------------
@@ -751,8 +751,8 @@ until the sink leaves saturation.
 
 The planted fault gate_return fires the sink's one-shot at sel rise instead of after sel falls, in the
 schematic and the layout, so the gate returns from vdd during the read. The model, which cannot know it,
-then misses the transistor readout by 50.8 to 58.5% over the corners, and the row model_readout_2ua fails
-(faults check of the CI run at b7fc166).
+then misses the transistor readout by 30.7 to 42.3% over the corners, and the row model_readout_2ua fails
+(faults check of the CI run at 5298016).
 
 Trim logic
 ----------
@@ -794,8 +794,8 @@ Plots
 -----
 
 ``make plots`` writes the plots below from the last signoff run in build/signoff (the column and model
-benches) and the drawn cells from build/gds, and the two results tables of this document. The plots in the
-repository come from the CI run at commit 0aacdaf.
+benches) and the drawn cells from build/gds, and the generated tables of this document. The plots and
+tables in the repository come from the CI run at commit 5298016.
 
 .. list-table::
    :header-rows: 1
@@ -806,7 +806,8 @@ repository come from the CI run at commit 0aacdaf.
    * - readout_vs_bias.png
      - readout time against sink current at typical, transistors and model (model bench)
    * - read_2ua.png
-     - the line in the dark read at 2 uA, transistors and model (model bench, typical, extracted core)
+     - the line in the dark read at 2 uA, transistors and model (model bench, typical, pixel, sink, bias and
+       sampler extracted)
    * - transfer.png
      - held differential output against photodiode drop at each corner, steady state (column bench)
    * - sink_vs_code.png
@@ -815,7 +816,7 @@ repository come from the CI run at commit 0aacdaf.
      - test_sense, code and trim_mode through the tester's sequence at typical (column bench)
    * - settling.png
      - the line's settling error against the 0.25 mV criterion on a log axis, at 1, 2, 4 and 8 uA at typical
-       and at 2 uA at each corner, transistors and model (model bench, extracted cells)
+       and at 2 uA at each corner, transistors and model (model bench, pixel, sink, bias and sampler extracted)
    * - pixel.png, sink.png, sampler.png, bias.png, comparator.png, level_shift.png
      - the drawn cells
 

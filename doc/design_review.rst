@@ -27,8 +27,8 @@ Findings
      - Column bench prints vbias_settle_us beside readout_us. The rows model_readout_2ua (every corner)
        and model_readout_sweep judge the model against the transistor read. The planted fault gate_return,
        a one-shot that fires at sel rise so that the gate returns from vdd during the read, moves the
-       model's error past 15% (38 to 46% over the corners, model bench, extracted core, in
-       the faults check of the CI run at 0aacdaf).
+       model's error past 15% (30.7 to 42.3% over the corners, model bench, every block extracted, in
+       the faults check of the CI run at 5298016).
    * - R2
      - With Idac = Iu (48 + code) the trim reaches -19% to +33% only, and a weak-inversion reference on
        rppd runs 23% low at slow_cold, so code 31 gives 1.906 uA.
@@ -382,8 +382,11 @@ extracted cells.
      - High
      - The trim and offset benches cap their step only where they measure, the column bench reads two
        frames an exposure (three for the first, dark one) over nine exposures with its step held fine only
-       while the line settles, the dac bench finds the 27 C code by bisection, and the dac and model decks
-       go straight to gmin stepping. .ci/run prints its wall and CPU time.
+       while the line settles and ngspice's looser truncation error (trtol 7) in each row's one-shot and
+       exposure, the comparator offset bench holds its step fine only around its strobes, the dac bench
+       finds the 27 C code by bisection, and the dac and model decks go straight to gmin stepping. .ci/run
+       prints its wall and CPU time. At 5298016 make test took 24.4 min and 157 CPU-min, still above the
+       150 CPU-min aimed at.
      - .ci/run on a clean clone (exists).
    * - E6
      - The drawn bias is 238.8 um wide, so a macro that stacks the blocks is 239 um wide, 34 pixel pitches.

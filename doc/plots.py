@@ -75,7 +75,7 @@ def transfer_plot(run, out):
         axes.plot(drops, signals, "o-", color=COLOURS[corner], markersize=3, label=corner)
     axes.set_xlabel("photodiode drop (V)")
     axes.set_ylabel("held differential output (V)")
-    axes.set_title("transfer, steady state, column bench (extracted core)", fontsize=9)
+    axes.set_title("transfer, steady state, column bench (all six cells extracted)", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, out, "transfer.png")
@@ -103,7 +103,7 @@ def trim_plot(run, out):
     lower.set_xlabel("time (us)")
     lower.legend(fontsize=8, loc="upper right")
     lower.grid(alpha=0.3)
-    upper.set_title("trim sequence at typical, column bench (extracted core)", fontsize=9)
+    upper.set_title("trim sequence at typical, column bench (all six cells extracted)", fontsize=9)
     save(figure, out, "trim_sequence.png")
 
 
@@ -130,7 +130,7 @@ def sink_plot(run, out):
     axes.axhspan(1.9, 2.1, color="grey", alpha=0.2, label="1.9 to 2.1 uA")
     axes.set_xlabel("code")
     axes.set_ylabel("sink current (uA)")
-    axes.set_title("sink current against code, range 01, model bench (extracted sink)", fontsize=9)
+    axes.set_title("sink current against code, range 01, model bench (sink and bias extracted)", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, out, "sink_vs_code.png")
@@ -143,7 +143,7 @@ def read_plot(run, out):
     axes.plot(table["time_ns"], table["model_v"], "--", color="tab:blue", label="model")
     axes.set_xlabel("time from sel rising (ns)")
     axes.set_ylabel("bit line (V)")
-    axes.set_title("dark read at 2 uA, typical, model bench (extracted core)", fontsize=9)
+    axes.set_title("dark read at 2 uA, typical, model bench (pixel, sink, bias and sampler extracted)", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, out, "read_2ua.png")
@@ -170,7 +170,7 @@ def settling_plot(run, out):
         axes.grid(alpha=0.3, which="both")
         axes.legend(fontsize=7)
     by_current.set_ylabel("|line - level at shs fall| (mV)")
-    figure.suptitle("settling of the bit line, model bench (extracted core)", fontsize=9)
+    figure.suptitle("settling of the bit line, model bench (pixel, sink, bias and sampler extracted, the cells of its read)", fontsize=9)
     save(figure, out, "settling.png")
 
 
