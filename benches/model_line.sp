@@ -61,18 +61,17 @@ rhold col xsamp.hold_r 1t
 save i(vcol) v(vbias) v(pd) v(pd_drive)
 set wr_singlescale
 set appendwrite
-let checked = 0
+
+* the photodiode at vg_read in the operating point, with the line at 0 V
+op
+let pd_error = abs(v(pd) - v(pd_drive))
+if pd_error > 1e-3
+  echo "error: the photodiode sits $&pd_error V from vg_read"
+  quit 1
+end
+
 foreach level $line_levels
   alter vcol dc = $level
-  if checked = 0
-    op
-    let pd_error = abs(v(pd) - v(pd_drive))
-    if pd_error > 1e-3
-      echo "error: the photodiode sits $&pd_error V from vg_read at line level $level"
-      quit 1
-    end
-    let checked = 1
-  end
   ac dec 5 100k 10meg
   wrdata $wave_file i(vcol) v(vbias) v(pd)
 end
