@@ -69,10 +69,11 @@ The bias is drawn as a strip 78.69 um wide, the sink's width, with 32.8 fF of wi
 
 ## Run times
 
-`.ci/run` on a fresh clone at 5298016: `make test` ran for 24.4 minutes on 8 cores and used 157 CPU-minutes
-(156.4 user, 1.0 system). The wall time is inside the 30 minutes aimed at; the CPU time is 7 minutes above
-the 150 aimed at (185 CPU-minutes at b7fc166, about 281 for the benches alone before that). At 157
-CPU-minutes a machine with 2 cores needs at least 79 minutes, inside CI's 120; no run was made on 2 cores.
+`.ci/run` on a fresh clone at b26d137, whose code differs from 5298016's only in the model line deck's
+operating-point check: `make test` ran for 23.7 minutes on 8 cores and used 153 CPU-minutes (152.3 user,
+1.0 system). The wall time is inside the 30 minutes aimed at; the CPU time is 3 minutes above the 150
+aimed at (157 at 5298016, 185 at b7fc166, about 281 for the benches alone before that). At 153
+CPU-minutes a machine with 2 cores needs at least 77 minutes, inside CI's 120; no run was made on 2 cores.
 The column bench is most of it, 14 runs of about 4 minutes each unloaded (typical); each trim run takes
 about 1.4 minutes, each dac run about 14 s, each offset run about 15 s and the model bench about 2.5
 minutes at typical.
