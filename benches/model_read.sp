@@ -48,9 +48,17 @@ rrst rst_src rst 1k
 vshr shr_src 0 pwl(0 0 16.2u 0 16.205u {vdd} 19.2u {vdd} 19.205u 0)
 rshr shr_src shr 1k
 
+* ngspice has no time-varying step limit, so an 8 MHz tone on an isolated capacitor, switched on
+* just before sel rises, holds the step near 4 ns through the read, where the readout is taken
+* from the time points; a 20 ns cap shapes the row before it. Against a 5 ns cap over the whole
+* row the readouts moved by 0.2 to 0.6% (typical, four ranges) in a third of the time points.
+vpace_gate pace_gate 0 pwl(0 0 21.9u 0 21.905u 1)
+bpace pace 0 v = v(pace_gate) * sin(6.283185 * 8e6 * time)
+cpace pace 0 1n
+
 .save v(sel) v(col) v(pd) v(vbias) v(out_signal)
 .control
-tran 2n 25.2u 0 5n
+tran 2n 25.2u 0 20n
 
 * the read's waveform: the bench measures the readout from it, and takes the model's inputs and
 * the plots from it

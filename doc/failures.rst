@@ -251,7 +251,12 @@ millivolt too fast in the tail that the 0.25 mV band judges, and the readout cam
 1.3 us from each sel rise with a 2 MHz tone on an isolated capacitor, and caps it at 1 us elsewhere. The
 readout went from 0.513, 0.390, 0.512 and 0.503 us to 0.515, 0.412, 0.554 and 0.508 us at typical,
 slow_cold, slow_hot and fast_hot (column bench, signoff runs at 409d464 and the CI run at b7fc166). The model
-bench's read deck already ran at a 5 ns cap.
+bench's read deck ran at a 5 ns cap over its whole 25 us row. It now holds the step near 4 ns with an 8 MHz
+tone from 0.1 us before sel rises and caps it at 20 ns before that, in a third of the time points. Its
+transistor readouts moved from 0.6555, 0.4305, 0.3267 and 0.3180 us to 0.6543, 0.4328, 0.3248 and 0.3172 us
+at 1, 2, 4 and 8 uA, within the 4 to 5 ns spacing of the points that the readout is taken from, and the
+model's signed errors from 7.10, 8.97, 5.57 and 5.12% to 7.27, 8.38, 6.18 and 5.38% (model bench, typical,
+every block extracted, at b26d137 and with the tone).
 
 Offset held level drifting with the time step
 ---------------------------------------------
