@@ -8,6 +8,9 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS_DIR := build/gds
 DRAWN := pixel sink sampler bias comparator level_shift
 DRAWN_GDS := $(DRAWN:%=$(GDS_DIR)/%.gds)
+# the column macro places the drawn blocks, and the pair places two macros
+MACROS := column column_pair
+MACRO_GDS := $(MACROS:%=$(GDS_DIR)/%.gds)
 
 # The kit's PCell library writes fixed-name files into the temp directory and deletes them after
 # loading, so every KLayout run gets a temp directory of its own under build/.
@@ -37,7 +40,7 @@ benches/column_stimulus.inc: benches/gen_column_stimulus.py benches/column_timin
 # own tests of the measurement scripts, and the kit rules measured on the drawn cells
 check: all layout
 	$(PYTHON) -m pytest -q tests
-	$(call KLAYOUT_TMP,kit_rules) $(PYTHON) layout/kit_rules.py $(DRAWN_GDS)
+	$(call KLAYOUT_TMP,kit_rules) $(PYTHON) layout/kit_rules.py $(DRAWN_GDS) $(MACRO_GDS)
 
 # every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -101,13 +104,16 @@ model-records: layout
 	$(PYTHON) model/records.py $(RECORDS)
 
 kit-rules: layout
-	$(call KLAYOUT_TMP,kit_rules) $(PYTHON) layout/kit_rules.py $(DRAWN_GDS)
+	$(call KLAYOUT_TMP,kit_rules) $(PYTHON) layout/kit_rules.py $(DRAWN_GDS) $(MACRO_GDS)
 
 # one script a cell, sharing layout/drawing.py
-layout: $(DRAWN_GDS)
+layout: $(DRAWN_GDS) $(MACRO_GDS)
 
 $(GDS_DIR)/%.gds: layout/%.py layout/drawing.py
 	$(call KLAYOUT_TMP,$*) KLAYOUT_PATH=$(KLAYOUT_PATH) GDS_DIR=$(GDS_DIR) klayout -zz -r $<
+
+$(GDS_DIR)/column.gds: $(filter-out $(GDS_DIR)/pixel.gds,$(DRAWN_GDS))
+$(GDS_DIR)/column_pair.gds: $(GDS_DIR)/column.gds
 
 layout-png: $(DRAWN:%=doc/%.png)
 

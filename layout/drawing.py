@@ -5,7 +5,7 @@ import pya
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
     "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "pSD": (14, 0), "MIM": (36, 0),
+    "ThickGateOx": (44, 0), "pSD": (14, 0), "MIM": (36, 0), "prBoundary": (189, 4),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 PIN_PURPOSE = 2
