@@ -25,12 +25,12 @@ SHARED = {
     "vdd": 260.0,
 }
 SINK_VSS = 255.13
-TEST_SENSE_BRANCH = 74.0
+TEST_SENSE_BRANCH = 73.1
 
 # the right side: the DAC's code lines, the range lines, the supplies and ibuf
 CODE_TRACKS = {"code0": 60.5, "code1": 61.1, "code2": 61.7, "code3": 62.3, "code4": 62.9, "check_high": 63.5}
 CODE_TURNS = {"check_high": 21.4, "code4": 22.0, "code3": 22.6, "code2": 23.2, "code1": 23.8, "code0": 24.4}
-STROBE_TURN, IBUF_TURN = 25.0, 25.6
+STROBE_TURN, IBUF_TURN = 25.0, 26.4
 VSS_TRUNK, VDD_TRUNK, IBUF_TRUNK = 77.4, 78.4, 79.26
 
 # level shifters: the bottom row takes the per-column inputs, the range pair sits above the comparator
@@ -189,6 +189,10 @@ def draw_column(layout):
     column.stack("Metal3", "Metal4", IHALF, pin_y)
     column.wire("Metal3", (IHALF, pin_y), (pin_x, pin_y))
     column.stack("Metal2", "Metal3", pin_x, pin_y, bias)
+
+    # below ihalf's pin its track carries vss, so that col and test_sense never run side by side
+    column.wire("Metal4", (IHALF, 27.0), (IHALF, pin_y - 0.5))
+    column.stack("Metal4", "Metal5", IHALF, SHARED["vss"])
 
     # test_sense: down the channel to the bottom edge, with a branch to the comparator
     x, y = sink_pin("test_sense", NEAR)
