@@ -5,7 +5,7 @@ import pya
 
 # klayout -r does not put the script's folder on the module path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import OUT_DIR, DrawError, Sheet, write
+from drawing import OUT_DIR, DrawError, Sheet, write, write_lef
 
 WIDTH = 80.0
 TOP = 292.5
@@ -111,6 +111,10 @@ class Column:
         for left in (0.0, WIDTH - 0.5):
             self.sheet.pin(layer, net, left, y - width / 2, left + 0.5, y + width / 2)
 
+    def to_edge(self, layer, x, y, y_edge, width=WIRE):
+        """A vertical wire from (x, y) that ends exactly on the top or bottom edge."""
+        self.sheet.rect(layer, x - width / 2, y_edge, x + width / 2, y + (width / 2 if y > y_edge else -width / 2))
+
     def edge_pin(self, layer, net, x, y_edge):
         bottom = y_edge if y_edge == 0.0 else y_edge - 0.5
         self.sheet.pin(layer, net, x - WIRE / 2, bottom, x + WIRE / 2, bottom + 0.5)
@@ -172,7 +176,7 @@ def draw_column(layout):
     # col: the bit line port at the top edge, down the channel to the sampler
     x, y = sink_pin("col", NEAR)
     column.stack("Metal2", "Metal5", x, y, sink)
-    column.wire("Metal5", (x, y), (x, TOP))
+    column.to_edge("Metal5", x, y, TOP)
     column.edge_pin("Metal5", "col", x, TOP)
     column.wire("Metal4", (x, y), (COL, y))
     sampler_x, sampler_y = sampler.at(-6.0, 37.2)
@@ -197,7 +201,8 @@ def draw_column(layout):
     # test_sense: down the channel to the bottom edge, with a branch to the comparator
     x, y = sink_pin("test_sense", NEAR)
     column.stack("Metal2", "Metal4", x, y, sink)
-    column.wire("Metal4", (x, y), (TEST_SENSE, y), (TEST_SENSE, 0.0))
+    column.wire("Metal4", (x, y), (TEST_SENSE, y))
+    column.to_edge("Metal4", TEST_SENSE, y, 0.0)
     column.edge_pin("Metal4", "test_sense", TEST_SENSE, 0.0)
     inp_x, inp_y = comparator.at(-6.3, 6.23)
     column.stack("Metal4", "Metal5", TEST_SENSE, TEST_SENSE_BRANCH)
@@ -269,7 +274,7 @@ def draw_column(layout):
     # per-column inputs at the bottom edge, into the bottom row
     for net in SHIFT_ROW:
         in_x, in_y = shifters[net].at(SHIFT_IN, 0.0)
-        column.wire("Metal3", (in_x, 0.0), (in_x, in_y + 0.3), width=0.3)
+        column.to_edge("Metal3", in_x, in_y + 0.3, 0.0, width=0.3)
         column.edge_pin("Metal3", net, in_x, 0.0)
 
     # decision and the held outputs down to the bottom edge
@@ -281,7 +286,7 @@ def draw_column(layout):
                              ("out_reset", sampler, (13.1, 8.75))):
         x, y = leaf.at(*local)
         column.stack("Metal2", "Metal4", x, y, leaf)
-        column.wire("Metal4", (x, y), (x, 0.0))
+        column.to_edge("Metal4", x, y, 0.0)
         column.edge_pin("Metal4", net, x, 0.0)
 
     # shs and shr leave the sampler on Metal2 beside its switches
@@ -375,4 +380,17 @@ SINK_PINS = {"vbias": 7.40, "sel": 8.00, "col": 8.60, "ihalf": 10.40, "test_sens
 BIAS_PINS = {"vbias": 93.58, "range1": 101.98, "range0": 102.58, "code0": 105.58, "code1": 106.18, "code2": 106.78,
              "code3": 107.38, "code4": 107.98, "check_high": 108.58, "ihalf": 109.78}
 
-write(draw_column)
+# the macro's ports in the schematic's order, for its LEF
+PORTS = {
+    "col": "INOUT", "vdd": "INOUT", "vdd_bias": "INOUT", "vdd_buffer": "INOUT", "vss": "INOUT",
+    "vss_sink": "INOUT", "vdd_core": "INOUT", "sel": "INPUT", "shs": "INPUT", "shr": "INPUT",
+    "test_sense": "OUTPUT", "test_ref": "INPUT", "bias_range1": "INPUT", "bias_range0": "INPUT",
+    "code4": "INPUT", "code3": "INPUT", "code2": "INPUT", "code1": "INPUT", "code0": "INPUT",
+    "trim_mode": "INPUT", "strobe": "INPUT", "check_high": "INPUT", "decision": "OUTPUT",
+    "out_signal": "OUTPUT", "out_reset": "OUTPUT",
+}
+SUPPLY_USE = {"vdd": "POWER", "vdd_bias": "POWER", "vdd_buffer": "POWER", "vdd_core": "POWER",
+              "vss": "GROUND", "vss_sink": "GROUND"}
+
+sheet = write(draw_column)
+write_lef(sheet.cell, PORTS, supplies=SUPPLY_USE)
