@@ -115,7 +115,7 @@ $(GDS_DIR)/%.gds: layout/%.py layout/drawing.py
 $(GDS_DIR)/column.gds: $(filter-out $(GDS_DIR)/pixel.gds,$(DRAWN_GDS))
 $(GDS_DIR)/column_pair.gds: $(GDS_DIR)/column.gds
 
-layout-png: $(DRAWN:%=doc/%.png)
+layout-png: $(DRAWN:%=doc/%.png) doc/column.png
 
 doc/%.png: $(GDS_DIR)/%.gds doc/plot_layout.py
 	$(call KLAYOUT_TMP,plot_$*) GDS_DIR=$(GDS_DIR) $(PYTHON_EXE) doc/plot_layout.py $*
