@@ -12,6 +12,13 @@ PIN_PURPOSE = 2
 TEXT_PURPOSE = 25
 OUT_DIR = os.environ.get("GDS_DIR", "build/gds")
 
+# abstracts beside the GDS, in the routing layers and database units of the kit's technology LEF
+LEF_DIR = os.environ.get("LEF_DIR", os.path.join(os.path.dirname(os.path.normpath(OUT_DIR)), "lef"))
+ROUTING = METALS + ["TopMetal2"]
+SUPPLIES = {"vdd": "POWER", "vdd_core": "POWER", "vss": "GROUND"}
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+LEF_UNITS = 1000
+
 
 # KLayout ends a script that raises SystemExit with status 0, so a failed drawing raises this instead
 class DrawError(Exception):
@@ -217,4 +224,117 @@ def write(draw):
     options.write_context_info = False
     sheet = draw(layout)
     sheet.cell.write(os.path.join(OUT_DIR, sheet.cell.name + ".gds"), options)
+    return sheet
+
+
+def lef_number(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def lef_shapes(region, dbu):
+    """RECT lines for the region's boxes, POLYGON lines for any slanted piece."""
+    pieces = region.decompose_trapezoids_to_region().each()
+    lines = []
+    for piece in sorted(pieces, key=lambda piece: (piece.bbox().bottom, piece.bbox().left)):
+        if piece.is_box():
+            box = piece.bbox()
+            corners = (box.left, box.bottom, box.right, box.top)
+            lines.append("RECT " + " ".join(lef_number(value * dbu) for value in corners) + " ;")
+        else:
+            points = [f"{lef_number(point.x * dbu)} {lef_number(point.y * dbu)}" for point in piece.each_point_hull()]
+            lines.append(f"POLYGON {' '.join(points)} ;")
+    return lines
+
+
+def pin_metal(cell, ports, metal):
+    """{port: {layer: the merged metal that carries the port's labels}}, from the top cell's labels."""
+    layout = cell.layout()
+    numbers = {LAYERS[layer][0]: layer for layer in ROUTING}
+    pins = {port: {layer: pya.Region() for layer in ROUTING} for port in ports}
+    for index in layout.layer_indexes():
+        layer = numbers.get(layout.get_info(index).layer)
+        if layer is None:
+            continue
+        for shape in cell.shapes(index).each(pya.Shapes.STexts):
+            text = shape.text
+            if text.string not in pins:
+                continue
+            found = metal[layer].interacting(pya.Texts(text))
+            if found.is_empty():
+                raise DrawError(f"label {text.string} at {shape.dtext.x:g}, {shape.dtext.y:g} lies on no {layer}")
+            pins[text.string][layer] += found
+
+    unlabelled = [port for port, layers in pins.items() if all(region.is_empty() for region in layers.values())]
+    if unlabelled:
+        raise DrawError(f"{cell.name}: no label on metal for {', '.join(unlabelled)}")
+    names = list(pins)
+    for first, port in enumerate(names):
+        for other in names[first + 1:]:
+            for layer in ROUTING:
+                if not (pins[port][layer] & pins[other][layer]).is_empty():
+                    raise DrawError(f"{cell.name}: {port} and {other} label one piece of {layer}")
+    return pins
+
+
+def write_lef(cell, ports, path=None, lower_left=(0.0, 0.0), supplies=SUPPLIES):
+    """Writes a LEF abstract of a drawn cell and returns its path.
+
+    ports maps each port, in the schematic's order, to its direction. Each port's pin is the metal
+    that carries its labels, and the rest of the metal on every routing layer is obstruction.
+    The cell's box must start at lower_left, given in the layout's own coordinates.
+    """
+    layout = cell.layout()
+    dbu = layout.dbu
+    if abs(dbu * LEF_UNITS - round(dbu * LEF_UNITS)) > 1e-6 or round(dbu * LEF_UNITS) < 1:
+        raise DrawError(f"{cell.name}: database unit {dbu:g} um is off the LEF's grid of 1/{LEF_UNITS} um")
+    box = cell.dbbox()
+    if abs(box.left - lower_left[0]) > dbu / 2 or abs(box.bottom - lower_left[1]) > dbu / 2:
+        raise DrawError(f"{cell.name} starts at {box.left:g}, {box.bottom:g}, "
+                        f"not at {lower_left[0]:g}, {lower_left[1]:g}")
+    for port, direction in ports.items():
+        if direction not in DIRECTIONS:
+            raise DrawError(f"{port}: direction {direction} is none of {', '.join(DIRECTIONS)}")
+
+    # drawn metal, flattened and merged
+    metal = {}
+    for layer in ROUTING:
+        index = layout.find_layer(*LAYERS[layer])
+        metal[layer] = pya.Region() if index is None else pya.Region(cell.begin_shapes_rec(index)).merged()
+    pins = pin_metal(cell, ports, metal)
+
+    # The geometry stays in the layout's coordinates, so ORIGIN moves the box's corner to 0, 0.
+    lines = ['VERSION 5.7 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {cell.name}", "  CLASS BLOCK ;",
+             f"  ORIGIN {lef_number(-box.left)} {lef_number(-box.bottom)} ;",
+             f"  FOREIGN {cell.name} 0 0 ;",
+             f"  SIZE {lef_number(box.width())} BY {lef_number(box.height())} ;",
+             "  SYMMETRY X Y ;"]
+
+    # pins
+    for port, direction in ports.items():
+        use = supplies.get(port, "SIGNAL")
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for layer in ROUTING:
+            if not pins[port][layer].is_empty():
+                lines.append(f"      LAYER {layer} ;")
+                lines += ["        " + line for line in lef_shapes(pins[port][layer], dbu)]
+        lines += ["    END", f"  END {port}"]
+
+    # obstruction
+    rest = {layer: metal[layer] - sum((pins[port][layer] for port in ports), pya.Region()) for layer in ROUTING}
+    if any(not region.is_empty() for region in rest.values()):
+        lines.append("  OBS")
+        for layer in ROUTING:
+            if not rest[layer].is_empty():
+                lines.append(f"    LAYER {layer} ;")
+                lines += ["      " + line for line in lef_shapes(rest[layer], dbu)]
+        lines.append("  END")
+    lines += [f"END {cell.name}", "", "END LIBRARY", ""]
+
+    path = path or os.path.join(LEF_DIR, cell.name + ".lef")
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines))
+    return path
 
