@@ -305,8 +305,9 @@ Area
 
 The area of one column is the sum of its drawn cells and its routed logic. Each analog cell's area is
 signoff's figure on its layout, with the pixel counted once (one row of the array) and ten level shifters.
-The trim logic's area is the block that the flow bench places and routes with the kit's OpenROAD flow at the
-flow's 30% utilisation, and would be smaller at a higher utilisation.
+The trim logic's area is the die of the block that the flow bench places and routes with the kit's OpenROAD
+flow. The die is 78 um wide, so that the block stands below its column's macro, and has the fewest rows at
+which the flow still closes.
 
 .. include:: area.rst
 
@@ -779,7 +780,7 @@ unknown, pulls reset_n low with no clock edge, and checks every output for an un
 then again after a reset during a strobe. The planted fault strobe_on_rising_edge, a strobe on the high
 phase of trim_clk, makes 8078 cases miss.
 
-The flow bench (command bench flow) runs the kit's stock OpenROAD flow on the search for ihp-sg13g2 with
+The flow bench (command bench flow) runs the kit's OpenROAD flow on the search for ihp-sg13g2 with
 the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in every repair, then times the routed block
 at each corner with that library alone, the SDC, a 5% derate and the routed parasitics. trim_clk is the
 tester's 25 us clock, and the strobe a combinational generated clock on its port. The decision is
@@ -787,8 +788,10 @@ constrained to arrive within 110 ns of the strobe (level shifter and comparator)
 path outputs to settle eight pin time constants before the strobe. The paths from code_select and code_in
 to those outputs are false paths, because the strobe is held off while code_select is high. Violations
 count the detailed router's DRC markers, antenna nets after routing and the results of the kit's KLayout
-deck on the final GDS, except its 15 global density and coverage results, which hold for the chip after
-its fill and are printed apart. The results are in the rows flow_setup, flow_hold and flow_routing.
+deck on the final GDS, except its global density and coverage results, which hold for the chip after
+its fill and are printed apart. The results are in the rows flow_setup, flow_hold and flow_routing. The
+block's power grid is the platform's ring and rails, with its TopMetal1 and TopMetal2 straps at half the
+platform's pitch, because a pair at the full pitch does not fit in the block's core.
 
 Plots
 -----

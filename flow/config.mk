@@ -12,8 +12,15 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.6
+# The block stands below its column's macro, within its width: a die 78 um wide, with 89 sites of
+# core between margins of at least the platform's 17.5 um, which hold the power ring. Thirteen
+# rows put the synthesised cells on 86% of the core (96% with the repair and clock buffers) and
+# close with 1759 ns of setup slack, 0.18 ns of hold slack and no violations in a block of
+# 78 by 85.54 um. Twelve rows overflow in global placement.
+export DIE_AREA = 0 0 78 85.54
+export CORE_AREA = 17.76 18.9 60.48 68.04
+export PLACE_DENSITY = 0.95
+export PDN_TCL = $(DESIGN_DIR)/pdn.tcl
 
 # Liberty's fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE = 8
