@@ -13,3 +13,8 @@ check_setup -verbose
 
 puts "judged_setup_slack_ns [format %.4f [sta::worst_slack -max]]"
 puts "judged_hold_slack_ns [format %.4f [sta::worst_slack -min]]"
+
+# the routed block's die
+set die [[ord::get_db_block] getDieArea]
+puts "judged_block_width_um [format %.3f [ord::dbu_to_microns [$die dx]]]"
+puts "judged_block_height_um [format %.3f [ord::dbu_to_microns [$die dy]]]"

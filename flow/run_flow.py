@@ -44,21 +44,37 @@ def read_report(path):
     return path.read_text(errors="replace")
 
 
+def judged(text, key, name):
+    """The one value of a 'key N' line in a judge log."""
+    found = re.findall(rf"^{key} (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise ReportError(f"{name}: expected one line '{key} N', found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ReportError(f"{name}: unparsed value '{found[0]}' for {key}") from None
+
+
 def parse_judge(text, name="judge log"):
     """Setup and hold slack in ns from one corner's judge log."""
-    values = {}
+    values = []
     for key in ("judged_setup_slack_ns", "judged_hold_slack_ns"):
-        found = re.findall(rf"^{key} (\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise ReportError(f"{name}: expected one line '{key} N', found {len(found)}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise ReportError(f"{name}: unparsed value '{found[0]}' for {key}") from None
+        value = judged(text, key, name)
         if not math.isfinite(value) or abs(value) >= UNTIMED_NS:
-            raise ReportError(f"{name}: {key} is {found[0]}, so no path was timed")
-        values[key] = value
-    return values["judged_setup_slack_ns"], values["judged_hold_slack_ns"]
+            raise ReportError(f"{name}: {key} is {value}, so no path was timed")
+        values.append(value)
+    return tuple(values)
+
+
+def parse_block_size(text, name="judge log"):
+    """The routed block's width and height in um, from the die of the final database in a judge log."""
+    values = []
+    for key in ("judged_block_width_um", "judged_block_height_um"):
+        value = judged(text, key, name)
+        if not math.isfinite(value) or value <= 0:
+            raise ReportError(f"{name}: {key} is {value}")
+        values.append(value)
+    return tuple(values)
 
 
 def worst_over_corners(slacks):
@@ -161,6 +177,7 @@ def main():
         run(["openroad", "-no_init", "-no_splash", "-threads", CORES, "-exit",
              str(FLOW_DIR / "judge.tcl")], log, judge_env)
         slacks[corner] = parse_judge(read_report(log), log.name)
+        size = parse_block_size(read_report(log), log.name)
         print(f"corner {corner}: setup {slacks[corner][0]:.4f} ns, hold {slacks[corner][1]:.4f} ns")
     setup, hold = worst_over_corners(slacks)
 
@@ -178,6 +195,8 @@ def main():
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"violations = {route + antenna + klayout}")
     print(f"block_area_um2 = {area:.1f}")
+    print(f"block_width_um = {size[0]:.3f}")
+    print(f"block_height_um = {size[1]:.3f}")
 
 
 if __name__ == "__main__":

@@ -89,3 +89,23 @@ def test_bad_block_area_fails(text):
 def test_cut_metrics_fail():
     with pytest.raises(flow.ReportError):
         flow.parse_block_area(case("flow_report_cut.json"))
+
+
+# the slow judge log of the block at 13 rows, which also reads the final database's die
+def test_block_size_known_answer():
+    assert flow.parse_block_size(case("flow_judge_strip.log")) == (78.0, 85.54)
+    assert flow.parse_judge(case("flow_judge_strip.log")) == (1759.2686, 0.4314)
+
+
+# a judge log from before the die was read
+def test_missing_block_size_fails():
+    with pytest.raises(flow.ReportError):
+        flow.parse_block_size(case("flow_judge_slow.log"))
+
+
+@pytest.mark.parametrize("old, new", [("78.000", "78.0.0"), ("85.540", "nan"), ("78.000", "0.000"),
+                                      ("judged_block_width_um 78.000\n", "")])
+def test_bad_block_size_fails(old, new):
+    text = case("flow_judge_strip.log").replace(old, new)
+    with pytest.raises(flow.ReportError):
+        flow.parse_block_size(text)
