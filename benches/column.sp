@@ -1,8 +1,10 @@
 column bench: power-up, trim search, reads of a staircase of exposures, power cycle on the stored code
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/pixel.sp
 .include $ROOT/spice/column.sp
 .include $ROOT/benches/column_stimulus.inc
 .include $ROOT/benches/column_fixture.inc
+.include $ROOT/benches/column_wiring.inc
 
 .model trim_logic d_cosim simulation="$ROOT/build/cosim/trim_search.so"
 .model nvm_cell d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
@@ -45,10 +47,10 @@ bpace pace 0 v = v(pace_gate) * sin(6.283185 * {pace_frequency} * time)
 cpace pace 0 1n
 
 .control
-save time v(sel) v(shs) v(shr) v(pd) v(xcolumn.col) v(out_signal) v(out_reset)
+save time v(sel) v(shs) v(shr) v(pd) v(col) v(out_signal) v(out_reset)
 + v(xcolumn.vbias) v(vdd) v(vdd_core) i(vdd_meter) i(vbias_meter) i(vbuffer_meter) i(vsink_meter)
 + i(vcore_meter)
-+ v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error) v(xcolumn.trim_mode)
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error) v(trim_mode)
 + v(xcolumn.xsink.gate) v(test_sense)
 * Elsewhere the time step follows the truncation error across the edges, and the 1 us cap only
 * shapes the waits.
@@ -78,10 +80,10 @@ delete all
 resume
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(sel) v(shs) v(shr) v(pd) v(xcolumn.col) v(out_signal) v(out_reset)
+wrdata column.dat v(sel) v(shs) v(shr) v(pd) v(col) v(out_signal) v(out_reset)
 + v(xcolumn.vbias) v(vdd) v(vdd_core) i(vdd_meter) i(vbias_meter) i(vbuffer_meter) i(vsink_meter)
 + i(vcore_meter)
-+ v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error) v(xcolumn.trim_mode)
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error) v(trim_mode)
 + v(xcolumn.xsink.gate) v(test_sense)
 .endc
 .end

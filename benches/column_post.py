@@ -11,11 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import column_timing as t  # noqa: E402
 
 SIGNALS = {
-    "sel": "v(sel)", "shs": "v(shs)", "shr": "v(shr)", "pd": "v(pd)", "col": "v(xcolumn.col)",
+    "sel": "v(sel)", "shs": "v(shs)", "shr": "v(shr)", "pd": "v(pd)", "col": "v(col)",
     "out_signal": "v(out_signal)", "out_reset": "v(out_reset)", "vbias": "v(xcolumn.vbias)",
     "vdd": "v(vdd)", "vdd_core": "v(vdd_core)", "i_vdd": "i(vdd_meter)", "i_core": "i(vcore_meter)",
     "code4": "v(code4)", "code3": "v(code3)", "code2": "v(code2)", "code1": "v(code1)", "code0": "v(code0)",
-    "trim_error": "v(trim_error)", "trim_mode": "v(xcolumn.trim_mode)", "sink": "i(vsink_meter)",
+    "trim_error": "v(trim_error)", "trim_mode": "v(trim_mode)", "sink": "i(vsink_meter)",
     "i_bias": "i(vbias_meter)", "i_buffer": "i(vbuffer_meter)", "sink_gate": "v(xcolumn.xsink.gate)",
 }
 

@@ -1,9 +1,8 @@
 read bench: one row read after the sink's gate pulse has pulled the bit line low
 .include $ROOT/spice/pixel.sp
-.include $ROOT/spice/sink.sp
-.include $ROOT/spice/bias.sp
-.include $ROOT/spice/sampler.sp
+.include $ROOT/spice/column.sp
 vsup vdd 0 pwl(0 0 5u {vdd})
+vcore vdd_core 0 pwl(0 0 5u {vdd_core})
 
 * pixel and 2 pF bit line with the other rows' select devices
 xpix pd col sel rst vdd 0 pixel
@@ -11,28 +10,30 @@ xpd pd 0 cap_cmim w=3.65u l=3.65u
 xwire col 0 cparasitic c=2p
 xrows col 0 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=255 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
-* sink, bias and sampler with its 1 pF loads
-xsink col vbias sel trim_mode test_sense ihalf vdd 0 0 sink
-xbias vdd 0 code4 code3 code2 code1 code0 check_high range1 range0 vbias ihalf ibuf bias
-xsamp col shs shr out_signal out_reset ibuf vdd 0 sampler
+* the column macro with its 1 pF ADC loads, decision unloaded
+xcolumn col vdd vdd vdd 0 0 vdd_core sel shs shr test_sense test_ref
++ bias_range1 bias_range0 code4 code3 code2 code1 code0 trim_mode strobe check_high decision
++ out_signal out_reset column
 xload_s out_signal 0 cap_cmim w=25.82u l=25.82u
 xload_r out_reset 0 cap_cmim w=25.82u l=25.82u
 
-* tester pin, idle
+* tester, idle: 250 kohm and probe on test_sense, 0.5 V reference through 2 kohm
 rsense test_sense 0 250k
 csense test_sense 0 5p
+vref reference 0 0.5
+rref reference test_ref 2k
 
-* code 12 at range 01, trim off
-vhigh high 0 pwl(0 0 5u {vdd})
+* code 12 at range 01, trim off, at vdd_core
 rcode4 code4 0 2k
-rcode3 code3 high 2k
-rcode2 code2 high 2k
+rcode3 code3 vdd_core 2k
+rcode2 code2 vdd_core 2k
 rcode1 code1 0 2k
 rcode0 code0 0 2k
-rrange1 range1 0 2k
-rrange0 range0 high 2k
+rrange1 bias_range1 0 2k
+rrange0 bias_range0 vdd_core 2k
 rcheck check_high 0 2k
 rtrim trim_mode 0 2k
+rstrobe strobe 0 2k
 
 * clocks: pixel reset at 9 us, a row at 12 us whose sel fall fires the gate pulse, the read at 22 us
 vsel sel_src 0 pwl(0 0 12u 0 12.005u {vdd} 19.5u {vdd} 19.505u 0 22u 0 22.005u {vdd} 29.5u {vdd} 29.505u 0)

@@ -1,5 +1,6 @@
 trim bench: the tester's sequence, the code and test_sense after each trim_clk period, then a dark read
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/pixel.sp
 .include $ROOT/spice/column.sp
 .include $ROOT/benches/column_stimulus.inc
 .include $ROOT/benches/column_fixture.inc
@@ -26,7 +27,7 @@ rcode0 code_in0 0 10k
 
 .control
 save time v(test_sense) v(vdd_core) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim_error)
-+ v(xcolumn.trim_mode) v(xcolumn.decision) i(vsink_meter)
++ v(trim_mode) v(decision) i(vsink_meter)
 
 * through the sink's window in the second row after the trim, with the step capped only in the waits
 let trim_stop = read_start + row + sink_to + 50e-9
@@ -45,7 +46,7 @@ while step le trim_clock_count
   meas tran bit1 find v(code1) at=$&sample
   meas tran bit0 find v(code0) at=$&sample
   meas tran sense find v(test_sense) at=$&before_strobe
-  meas tran decided find v(xcolumn.decision) at=$&after_strobe
+  meas tran decided find v(decision) at=$&after_strobe
   let half = core / 2
   let code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
   let sense_mv = sense * 1000

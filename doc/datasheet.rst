@@ -99,10 +99,10 @@ Ports
      - supply
      - 1.2 V +-10%
      - trim logic and the low side of the level shifters
-   * - pd
+   * - col
      - analog
      -
-     - photodiode node of the pixel (the photodiode itself is in the benches, 20 fF)
+     - bit line from the array (2 pF wire, the selected pixel and 255 other rows in the benches)
    * - sel
      - in
      - vdd
@@ -110,7 +110,7 @@ Ports
    * - rst
      - in
      - vdd
-     - pixel soft reset, pulsed inside the read
+     - pixel soft reset, pulsed inside the read (the array's, driven in the benches)
    * - shs, shr
      - in
      - vdd
@@ -150,6 +150,60 @@ Ports
 
 The separate supply pins let each block's current be measured. On the chip they join vdd and vss at the
 pads.
+
+Column macro
+------------
+
+spice/column.sp is the analog macro that is drawn as one cell: the sink, the sampler, the bias, the
+comparator and ten level shifters, one each for code[4:0], trim_mode, strobe, check_high and
+bias_range[1:0]. The pixel array, the bit line wire and the trim logic with its standard cells belong to
+the chip and stand around the macro in the benches (benches/column_fixture.inc). The macro's pins, in the
+subcircuit's order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 46
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - col
+     - analog
+     -
+     - bit line, at the top edge
+   * - vdd, vdd_bias, vdd_buffer, vss, vss_sink
+     - supply
+     - vdd, vss
+     - analog supply, the bias's and the buffers' supplies, ground and the sink device's source
+   * - vdd_core
+     - supply
+     - 1.2 V +-10%
+     - low side of the level shifters and the comparator's output
+   * - sel, shs, shr
+     - in
+     - vdd
+     - row select (its fall fires the sink's gate pulse), sample signal and sample reset
+   * - test_sense, test_ref
+     - analog
+     -
+     - tester pin and reference
+   * - bias_range1, bias_range0
+     - in
+     - vdd_core
+     - static sink range, shifted up to vdd
+   * - code4 to code0, trim_mode, strobe, check_high
+     - in
+     - vdd_core
+     - the trim logic's outputs, shifted up to vdd for the DAC, the trim path, the comparator and the end check
+   * - decision
+     - out
+     - vdd_core
+     - the comparator's decision, into the trim logic
+   * - out_signal, out_reset
+     - out
+     - analog
+     - held signal and reset levels, at the bottom edge
 
 Operating conditions
 --------------------
@@ -666,8 +720,8 @@ test_sense is held at ground by the tester's 250 kohm as in the column bench.
 
 A device listed for gate to bulk alone holds the supply against its well or the substrate while its channel is
 inverted and sits near its source and drain, so the oxide over the channel carries less than the figure. No lv
-device sees more than vdd_core (1.32 V). In the column's schematic, one device with its drain on vdd stands in
-for the other 255 rows' select devices and holds 3.6 V gate to drain always. In the array each of them has its
+device sees more than vdd_core (1.32 V). In the column bench, one device with its drain on vdd stands in for
+the other 255 rows' select devices and holds 3.6 V gate to drain always. In the array each of them has its
 drain on its own follower's source instead, and the pixel's own select device, when not selected, held at most
 2.36 V gate to drain in these runs.
 
@@ -862,8 +916,8 @@ Open items
 The pending list (signoff/pending), which CI prints, holds what is not met or not built:
 
 - the column macro: the six drawn blocks wired into one cell with its LEF, an abutted pair, and its own
-  configuration with the readout row and a trim row on the flat extraction, in place of the estimated wire
-  loads between blocks in the column's schematic. The trim logic is judged from its RTL and its routed
+  configuration with the readout row and a trim row on the flat extraction, whose measured wire loads
+  between blocks replace the column bench's estimates. The trim logic is judged from its RTL and its routed
   block;
 - a tool item: the extraction leaves the body of the sink's rppd delay resistor as a floating node, so
   its 50 fF to vss is lost from the one-shot, and the extracted pulse is a few percent short.

@@ -269,15 +269,17 @@ D5, D6, D8's macro row and D9 belong to the column macro, which is not drawn yet
    * - D5
      - The wiring loads between blocks (40 fF on vbias, 60 fF on test_sense) are estimates.
      - Low
-     - The macro's extraction measures them and the bench fixture carries the measured values. Belongs to
-       the column macro.
+     - The estimates now sit in benches/column_wiring.inc, which only the column bench includes. The
+       macro's extraction measures them and that file carries the measured values. Belongs to the column
+       macro.
      - The macro configuration's rows on the flat extraction (not yet).
    * - D6
      - spice/column.sp holds the pixel, the other rows' loads, the bit line wire and the logic, so the IP's
        top cannot be compared with a layout.
      - Medium
-     - spice/column.sp becomes the analog macro and the bench parts move to the benches. Belongs to the
-       column macro.
+     - spice/column.sp is now the analog macro (sink, sampler, bias, comparator and ten level shifters),
+       and the pixel, the other rows, the bit line wire and the logic with its standard cells are in
+       benches/column_fixture.inc. The drawn cell belongs to the column macro.
      - LVS of the macro (not yet).
    * - D7
      - The macro's schematic and the single-cell benches did not include the leaves they instantiate, so a

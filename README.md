@@ -120,13 +120,13 @@ klayout module, and GNU make.
 
 | path | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block: pixel, sink, bias, sampler, comparator, level_shift, and the top, column |
+| spice/ | one hand-written subcircuit a block: pixel, sink, bias, sampler, comparator, level_shift, and the analog macro, column (sink, sampler, bias, comparator and ten level shifters) |
 | rtl/ | trim_search.sv, and trim_search_cosim.sv, its one-vector wrapper for d_cosim |
 | model/ | column_read.sv, the real-number model of a column read, with its stimulus, fitting and Icarus runner; trim_path.sv, the real-number model of the trim path, tester and comparator; records.toml and records.py, the model records outside CI |
 | tb/ | the trim search's self-checking bench and its reset test, in Icarus |
 | flow/ | the trim search's OpenROAD flow: configuration, SDC, the kit's track and routing settings, run_flow.py and judge.tcl |
 | layout/ | one klayout.db script a drawn cell (pixel.py, sink.py, sampler.py, bias.py, comparator.py, level_shift.py) over the shared drawing helpers in drawing.py, and kit_rules.py, the measurement of LU.b and the wide-metal spacing rules |
-| benches/ | ngspice decks, one a bench. The column and trim benches share column_fixture.inc (supplies, tester, drivers, loads). column_timing.py is the column bench's timeline, gen_column_stimulus.py writes its clocks (column_stimulus.inc) from it, and column_post.py measures its waveforms. read.sp is the drawn pixel's and sink's one-row read. model_bench.py and model_*.sp are the model bench, logic_bench.py the logic bench's runner |
+| benches/ | ngspice decks, one a bench. The column and trim benches share column_fixture.inc, the bench top around the macro (pixel, other rows, bit line wire, co-simulated trim logic with its buffers, supplies, tester, drivers, loads), and the column bench adds the wire loads between the macro's blocks (column_wiring.inc). column_timing.py is the column bench's timeline, gen_column_stimulus.py writes its clocks (column_stimulus.inc) from it, and column_post.py measures its waveforms. read.sp is the drawn pixel's and sink's one-row read through the macro. model_bench.py and model_*.sp are the model bench, logic_bench.py the logic bench's runner |
 | signoff/ | the configurations (butcolumn, and pixel, sink and sampler for the drawn cells), the locked limits (copies, never edited) and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, run outside CI |
 | tests/ | tests of the measurement scripts (cases/ holds their inputs) and the planted faults (faults/) |
