@@ -41,6 +41,11 @@ xsink col vbias sel trim_mode test_sense ihalf vdd 0 0 sink
 rtester test_sense 0 250k
 csense test_sense 0 5p
 
+* wire loads between the macro's blocks, as the column bench's fixture carries them
+* (benches/column_wiring.inc)
+xwire_vbias vbias 0 cparasitic c=12.8f
+xwire_col col 0 cparasitic c=42.1f
+
 * sampler with the signal side tracking, each output into its 1 pF load
 vshs shs_drive 0 {vdd}
 rshs shs_drive shs 1k

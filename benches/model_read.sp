@@ -16,6 +16,11 @@ xsamp col shs shr out_signal out_reset ibuf vdd 0 sampler
 xload_s out_signal 0 cap_cmim w=25.82u l=25.82u
 xload_r out_reset 0 cap_cmim w=25.82u l=25.82u
 
+* wire loads between the macro's blocks, as the column bench's fixture carries them
+* (benches/column_wiring.inc)
+xwire_vbias vbias 0 cparasitic c=12.8f
+xwire_col col 0 cparasitic c=42.1f
+
 * tester pin, idle
 rsense test_sense 0 250k
 csense test_sense 0 5p

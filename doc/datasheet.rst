@@ -205,6 +205,66 @@ subcircuit's order:
      - analog
      - held signal and reset levels, at the bottom edge
 
+The macro is drawn as one cell, 80.0 um wide and 292.5 um tall (23,400 um2), by layout/column.py, which
+places the drawn blocks and wires them by hand (no router). From the top edge down it holds the sink, the
+bias, the sampler with the comparator beside it (mirrored, so that its decision output faces the sampler),
+two level shifters for bias_range[1:0] above the comparator, and the other eight level shifters in a row
+along the bottom edge. col enters at the top edge. out_signal, out_reset, test_sense, decision, code[4:0],
+trim_mode, strobe and check_high leave at the bottom edge, each column's own. The lines that every column
+shares (vdd, vdd_bias, vdd_buffer, vss, vss_sink, vdd_core, sel, shs, shr, test_ref and bias_range[1:0])
+run on Metal5 across the whole width and cross both side edges at the same height, so that macros placed
+side by side join them. The cell column_pair, two macros abutted, passes DRC and LVS against its own
+two-instance schematic (spice/column_pair.sp), whose own pins carry the suffixes _left and _right.
+
+.. list-table:: Shared lines, height above the bottom edge (Metal5, 0.24 um wide)
+   :header-rows: 1
+
+   * - Line
+     - Height (um)
+   * - vdd_core
+     - 9.53
+   * - vdd_buffer
+     - 35.98
+   * - vss
+     - 69.72
+   * - test_ref
+     - 74.9
+   * - shr
+     - 75.92
+   * - shs
+     - 76.77
+   * - bias_range1, bias_range0
+     - 125.2, 126.1
+   * - vdd_bias
+     - 190.14
+   * - sel
+     - 253.3
+   * - vss_sink
+     - 258.83
+   * - vdd
+     - 260.0
+
+vbias runs from the bias to the sink alone on a Metal4 track of the left channel, between two vss tracks,
+41 um long. col, ihalf, test_sense and trim_mode share that channel, with vss on ihalf's track below its
+pin so that col and test_sense never run side by side. The DAC's code and range lines come up the right
+side and cross the bias's pin rows on Metal5, and strobe reaches the comparator from below, away from
+test_sense and vbias. The macro's flat extraction (signoff extract of signoff/column.toml at 1f9c300) gives
+vbias 12.8 fF of wiring between the blocks, test_sense 76.3 fF (most of it to the vss tracks), col 42.1 fF,
+out_signal 3.4 fF and out_reset 3.7 fF. The column bench's fixture carries these as loads
+(benches/column_wiring.inc), and the model bench's read and line decks carry vbias's and col's.
+
+layout/column.py also writes the macro's LEF abstract, build/lef/column.lef, from the same geometry: its
+size, each pin on the metal that carries its label and the rest of Metal1 to TopMetal2 as obstruction.
+signoff's lef check reads it in signoff/column.toml.
+
+One macro serves one column. Side by side in a single row the macros serve a column pitch of 80 um or
+more. At the drawn pixel's 7.06 um pitch, 80 um spans 11.3 columns, so a column-parallel array places the
+macros in 12 staggered rows below the array, or in 6 above and 6 below it, each bit line running to its
+own macro.
+
+.. image:: column.png
+   :width: 30%
+
 Operating conditions
 --------------------
 
@@ -916,12 +976,8 @@ tables in the repository come from the CI run at commit 5298016.
 Open items
 ----------
 
-The pending list (signoff/pending), which CI prints, holds what is not met or not built:
+The pending list (signoff/pending), which CI prints, holds what is not met or not built. It holds one item:
 
-- the column macro: the six drawn blocks wired into one cell with its LEF, an abutted pair, and its own
-  configuration with the readout row and a trim row on the flat extraction, whose measured wire loads
-  between blocks replace the column bench's estimates. The trim logic is judged from its RTL and its routed
-  block;
 - a tool item: the extraction leaves the body of the sink's rppd delay resistor as a floating node, so
   its 50 fF to vss is lost from the one-shot, and the extracted pulse is a few percent short.
 

@@ -381,3 +381,40 @@ faced the plane at 0.22 um, and a first draw of the plane's gate contacts failed
 kept layout gives 0.3267 and 0.3180 us (0.973), vbias 32.8 fF with 0.34 fF to gate_p, gate_p's coupling to
 vbias and the bits almost gone and its capacitance to vdd up from 148 to 191 fF (model bench and signoff
 extract, typical, at fa3b803).
+
+Comparator placed upside down in the macro
+------------------------------------------
+
+The column macro mirrors the comparator so that its decision output faces the sampler. KLayout's mirror
+flag flips y, not x, so the first placement turned the comparator upside down, and the macro script's own
+check refused the first via onto it (decision's pad met the comparator's Metal3). The comparator is now
+turned half round as well as mirrored, which mirrors it about its vertical axis.
+
+Sink source tap off its strap
+-----------------------------
+
+The first vss_sink tap was placed inside the bounding box of the sink's source strap but off its
+polygon. Its Metal1 pad stood alone (M1.d, minimum area) and LVS found the sink's source open. The tap now
+sits on the strap at the sink's source pin.
+
+Notches at the comparator's inputs
+----------------------------------
+
+The vias onto inp and inn landed where each input strap widens at its top, and the via's Metal3 pad and
+the widened part left notches of 0.2 um (M3.b, 0.21 um). A Metal3 patch now covers both.
+
+Macro pins past its outline
+---------------------------
+
+The bottom and top pin wires were drawn as paths whose end caps reached 0.15 um past the outline, so the
+macro's box started at y = -0.15 um and the LEF writer refused it. Those wires now end on the outline.
+
+Couplings in the first wiring of the macro
+------------------------------------------
+
+In the first wiring col and test_sense ran side by side in the left channel for 160 um below ihalf's pin,
+ibuf ran beside strobe in the bottom channel, and test_sense's branch ran 0.9 um from test_ref. The macro's
+extraction gave 8.42 fF from test_sense to col, 5.55 fF from ibuf to strobe_hv and 6.44 fF from test_sense
+to test_ref. Below ihalf's pin its track now carries vss, ibuf turns 1.4 um from strobe and test_sense's
+branch runs 1.8 um from test_ref, which gave 0, 1.86 and 3.45 fF (signoff extract of signoff/column.toml
+at b2dae13 and at dc47a5c).

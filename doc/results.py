@@ -73,6 +73,8 @@ PRINTED = re.compile(r"^(\w+) = (.*?)\s*$")
 # drawn cells and how many of each one column holds; the pixel is one row of the array
 CELLS = {"pixel": 1, "sink": 1, "sampler": 1, "bias": 1, "comparator": 1, "level_shift": 10}
 CELL_NAMES = {"pixel": "pixel (one row of the array)", "level_shift": "level shifters"}
+# drawn cells that place other drawn cells, each judged in the configuration named
+MACROS = {"column": "column", "column_pair": "column"}
 FLOW_AREA = "block_area_um2"
 # sink current of each bias_range, as the model bench labels it
 CURRENTS = {"1ua": ("1 uA", "00"), "2ua": ("2 uA", "01"), "4ua": ("4 uA", "10"), "8ua": ("8 uA", "11")}
@@ -279,8 +281,8 @@ def length(value):
 
 def cell_rows(runs, gds):
     lines = []
-    for cell in CELLS:
-        area, wiring = cell_figures(runs / cell, cell)
+    for cell, config in [(cell, cell) for cell in CELLS] + list(MACROS.items()):
+        area, wiring = cell_figures(runs / config, cell)
         width, height = outline(gds / f"{cell}.gds", cell)
         # Signoff's area is the outline's, so a layout rebuilt from other sources than the run's
         # shows as a mismatch.
@@ -298,17 +300,25 @@ def trim_logic_area(folder):
 
 
 def area_rows(runs):
+    """The blocks inside the macro, then the column: the drawn macro, its routed logic and one pixel."""
     lines = []
-    total = 0.0
+    blocks = 0.0
     for cell, count in CELLS.items():
+        if cell == "pixel":
+            continue
         area, _ = cell_figures(runs / cell, cell)
-        total += area * count
+        blocks += area * count
         lines.append([CELL_NAMES.get(cell, cell), str(count), f"{area:.1f}", f"{area * count:.1f}",
                       f"{cell}.area_um2, signoff's {cell} configuration"])
+    lines.append(["blocks inside the macro", "", "", f"{blocks:.1f}", "sum"])
+    macro, _ = cell_figures(runs / MACROS["column"], "column")
+    lines.append(["column macro (drawn)", "1", f"{macro:.1f}", f"{macro:.1f}",
+                  "column.area_um2, signoff's column configuration"])
     logic = trim_logic_area(runs / "butcolumn")
-    total += logic
     lines.append(["trim logic", "1", f"{logic:.1f}", f"{logic:.1f}", f"{FLOW_AREA}, flow bench (routed block)"])
-    lines.append(["column", "", "", f"{total:.1f}", "sum"])
+    pixel, _ = cell_figures(runs / "pixel", "pixel")
+    lines.append([CELL_NAMES["pixel"], "1", f"{pixel:.1f}", f"{pixel:.1f}", "pixel.area_um2, signoff's pixel configuration"])
+    lines.append(["column", "", "", f"{macro + logic + pixel:.1f}", "macro, trim logic and pixel"])
     return lines
 
 

@@ -68,12 +68,13 @@ def test_samples_at_another_supply(tmp_path):
 
 # drawn cells: signoff's figures of the run, and layouts whose outlines match them
 OUTLINES = {"pixel": (7.06, 4.75), "sink": (78.55, 37.3), "sampler": (45.46, 97.46), "bias": (238.81, 55.43),
-            "comparator": (27.64, 42.04), "level_shift": (9.55, 15.9)}
+            "comparator": (27.64, 42.04), "level_shift": (9.55, 15.9), "column": (80.0, 292.5),
+            "column_pair": (160.0, 292.5)}
 
 
 def signoff_runs(tmp_path):
     runs = tmp_path / "signoff"
-    for cell in results.CELLS:
+    for cell in list(results.CELLS) + ["column"]:
         (runs / cell).mkdir(parents=True)
         (runs / cell / "report.json").write_text((CASES / f"results_report_{cell}.json").read_text())
     flow = runs / "butcolumn" / "spec" / "flow" / "typical"
@@ -105,9 +106,10 @@ def layouts(tmp_path, outlines=OUTLINES):
 
 def test_cells_known_answer(tmp_path):
     lines = results.cell_rows(signoff_runs(tmp_path), layouts(tmp_path))
-    assert [line[0] for line in lines] == list(results.CELLS)
+    assert [line[0] for line in lines] == list(results.CELLS) + ["column", "column_pair"]
     assert lines[1] == ["sink", "2929.9", "78.55 x 37.3", "204.2"]
     assert lines[5] == ["level_shift", "151.8", "9.55 x 15.9", "16.32"]
+    assert lines[7] == ["column_pair", "46800.0", "160 x 292.5", "8043"]
 
 
 def test_cell_layout_of_another_run_fails(tmp_path):
@@ -150,12 +152,15 @@ def test_cell_garbled_report_fails(tmp_path, text):
 # one column: each cell once, ten level shifters, the routed trim logic, and the sum
 def test_area_known_answer(tmp_path):
     lines = results.area_rows(signoff_runs(tmp_path))
-    assert [line[0] for line in lines] == ["pixel (one row of the array)", "sink", "sampler", "bias", "comparator",
-                                           "level shifters", "trim logic", "column"]
-    assert lines[1][1:4] == ["1", "2929.9", "2929.9"]
-    assert lines[5][1:4] == ["10", "151.8", "1518.5"]
-    assert lines[6][1:4] == ["1", "12655.1", "12655.1"]
-    assert lines[7][3] == "35966.8"
+    assert [line[0] for line in lines] == ["sink", "sampler", "bias", "comparator", "level shifters",
+                                           "blocks inside the macro", "column macro (drawn)", "trim logic",
+                                           "pixel (one row of the array)", "column"]
+    assert lines[0][1:4] == ["1", "2929.9", "2929.9"]
+    assert lines[4][1:4] == ["10", "151.8", "1518.5"]
+    assert lines[5][3] == "23278.1"
+    assert lines[6][1:4] == ["1", "23400.0", "23400.0"]
+    assert lines[7][1:4] == ["1", "12655.1", "12655.1"]
+    assert lines[9][3] == "36088.6"
 
 
 def test_area_without_the_flow_area_fails(tmp_path):
