@@ -417,8 +417,10 @@ build/gds.
 Area
 ----
 
-The area of one column is the sum of its drawn cells and its routed logic. Each analog cell's area is
-signoff's figure on its layout, with the pixel counted once (one row of the array) and ten level shifters.
+The area of one column is its drawn macro, its routed logic and one pixel (one row of the array), each
+signoff's figure on its layout. The table first gives the blocks inside the macro, each signoff's figure in
+its own configuration, with ten level shifters. Their sum against the macro's outline is the space that the
+strip's wiring channels take.
 The trim logic's area is the die of the block that the flow bench places and routes with the kit's OpenROAD
 flow. The die is 78 um wide, so that the block stands below its column's macro, and has the fewest rows at
 which the flow still closes.

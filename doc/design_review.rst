@@ -222,7 +222,7 @@ Review of the drawn core
 
 The drawn core (pixel, sink, sampler) and the revised plan were read as netlists, layouts, plots and
 documents, with a CI run on a fresh clone and a rerun of the read at 1, 2, 4 and 8 uA on the schematic. D3,
-D5, D6, D8's macro row and D9 belong to the column macro, which is not drawn yet, and say so.
+D5, D6, D8's macro row and D9 are covered by the drawn column macro and signoff/column.toml.
 
 .. list-table::
    :header-rows: 1
@@ -255,9 +255,9 @@ D5, D6, D8's macro row and D9 belong to the column macro, which is not drawn yet
      - The drawn cells have no common width and no shared line crosses them, so columns cannot be placed
        side by side.
      - Medium
-     - The column macro, with a stated width and the shared lines crossing both side edges at one height.
-       Belongs to the column macro.
-     - column_pair's DRC and LVS in the macro's configuration (not yet).
+     - The column macro, drawn by layout/column.py as a strip 80.0 by 292.5 um, with the shared lines on
+       Metal5 crossing both side edges at one height each (datasheet, Column macro).
+     - column_pair's DRC and LVS in signoff/column.toml (exist).
    * - D4
      - The bias with its 62 DAC units, the comparator and the level shifters were schematics, so the trim's
        monotonicity and accuracy were not shown on layout.
@@ -269,18 +269,21 @@ D5, D6, D8's macro row and D9 belong to the column macro, which is not drawn yet
    * - D5
      - The wiring loads between blocks (40 fF on vbias, 60 fF on test_sense) are estimates.
      - Low
-     - The estimates now sit in benches/column_wiring.inc, which only the column bench includes. The
-       macro's extraction measures them and that file carries the measured values. Belongs to the column
-       macro.
-     - The macro configuration's rows on the flat extraction (not yet).
+     - benches/column_wiring.inc, which only the column bench includes, carries the wiring that the
+       macro's flat extraction measures less the blocks' own (vbias 12.8, test_sense 76.3, col 42.1,
+       out_signal 3.4 and out_reset 3.7 fF, signoff extract at 1f9c300), and the model bench's read and
+       line decks carry vbias's and col's. readout_8ua_against_4ua still holds with them (0.969, model
+       bench, typical).
+     - signoff/column.toml's rows on the flat extraction (readout_time and bias_trimmed_flat), and the
+       column bench with the measured loads (exist).
    * - D6
      - spice/column.sp holds the pixel, the other rows' loads, the bit line wire and the logic, so the IP's
        top cannot be compared with a layout.
      - Medium
      - spice/column.sp is now the analog macro (sink, sampler, bias, comparator and ten level shifters),
        and the pixel, the other rows, the bit line wire and the logic with its standard cells are in
-       benches/column_fixture.inc. The drawn cell belongs to the column macro.
-     - LVS of the macro (not yet).
+       benches/column_fixture.inc. The macro is drawn as one cell against it.
+     - LVS of the macro in signoff/column.toml (exists).
    * - D7
      - The macro's schematic and the single-cell benches did not include the leaves they instantiate, so a
        configuration listing one leaf had undefined subcircuits.
@@ -295,17 +298,19 @@ D5, D6, D8's macro row and D9 belong to the column macro, which is not drawn yet
        row.
      - Medium
      - Own rows in the comparator's configuration from a short offset bench: systematic offset within 1 mV
-       at every corner and a 30-sample sigma of at most 2 mV at typical. The trim bench on the macro's flat
-       extraction belongs to the column macro.
-     - Rows offset_systematic and offset_mismatch in signoff/comparator.toml (exist); the macro's trim row
-       (not yet).
+       at every corner and a 30-sample sigma of at most 2 mV at typical. The trim bench runs on the
+       macro's flat extraction, where strobe, the code lines and test_sense couple as drawn (strobe_hv to
+       test_sense under 0.3 fF).
+     - Rows offset_systematic and offset_mismatch in signoff/comparator.toml, and bias_trimmed_flat in
+       signoff/column.toml (exist).
    * - D9
      - Each column's own lines (code, trim_mode, strobe, check_high, decision, test_sense) have no edge once
        macros abut.
      - Medium
-     - These pins leave at the bottom edge beside the held outputs, and each logic block sits below its
-       macro. Belongs to the column macro.
-     - column_pair's LVS with both columns' own pins (not yet).
+     - These pins leave at the bottom edge beside the held outputs. The routed logic block is 78 um wide
+       (the flow's die), so it sits below its macro within the macro's width.
+     - column_pair's LVS with both columns' own pins in signoff/column.toml, and the planted fault
+       code_line_to_edge, which it catches (exist).
    * - D10
      - The plan's rule for decoupling vbias was wrong. The error after the kick peaks at a capacitance of
        t gm, so a capacitor near 18 pF makes the read worse, and on range 11 seven of eight diode segments
@@ -396,7 +401,7 @@ extracted cells.
      - The bias folded to 78.69 by 123.8 um (9,739 um2): xm2 in three rows with xm1 at their centre,
        the gate_p array in 7 columns by 17 rows with every group centred, the segments in one row with end
        dummies. signoff/bias.toml passes.
-     - signoff's area figure (exists) and the macro's LEF (not yet).
+     - signoff's area figure and the macro's LEF check in signoff/column.toml (80 by 292.5 um) (exist).
    * - E7
      - ``make column`` on a fresh clone stops because the target does not build the layouts that its
        configuration lists.

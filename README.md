@@ -20,7 +20,8 @@ The circuits are hand-written SPICE on the kit's devices, and the trim search is
 co-simulated in ngspice through d_cosim and Verilator. The pixel, the sink, the sampling pair with its
 buffers, the bias with its trim DAC, the comparator and the level shifter are drawn from the kit's PCells,
 one klayout.db script a cell, and every row is judged with all six simulated from their extracted layouts
-(wiring capacitance).
+(wiring capacitance). The column macro places them in one strip 80 um wide, with its LEF abstract, and its
+own configuration judges the read and the trim search on the macro's flat extraction.
 
 The datasheet, doc/datasheet.rst, is the reference manual: block diagram, ports, operating conditions, row
 timing, every row with its figure at each corner, reported figures, layout and area, the trim procedure
@@ -105,8 +106,8 @@ On a fresh machine with the tools below on PATH, the kit under `$PDK_ROOT`, Open
 | `make logic` | runs the trim search's logic bench and reset test in Icarus |
 | `make flow` | runs the trim search through the kit's OpenROAD flow and times it at the slow and fast libraries |
 | `make model-records` | runs the model records outside CI: readout and bias over temperature with the 27 C code, and the transfer over the whole swing (build/records) |
-| `make layout` | draws the six analog blocks into build/gds, one script a cell |
-| `make kit-rules` | measures LU.b and the wide-metal spacing rules on the drawn cells |
+| `make layout` | draws the six analog blocks, the column macro that places them and column_pair into build/gds, and the macro's LEF into build/lef |
+| `make kit-rules` | measures LU.b and the wide-metal spacing rules on the drawn cells, the macro and the pair |
 | `make plots` | writes the datasheet's plots and results tables from the last signoff run in build/signoff (needs matplotlib; `RUN=...` names the run) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (crossings/crossings.toml, outside CI) |
 
@@ -120,14 +121,14 @@ klayout module, and GNU make.
 
 | path | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block: pixel, sink, bias, sampler, comparator, level_shift, and the analog macro, column (sink, sampler, bias, comparator and ten level shifters) |
+| spice/ | one hand-written subcircuit a block: pixel, sink, bias, sampler, comparator, level_shift, the analog macro, column (sink, sampler, bias, comparator and ten level shifters), and column_pair, two macros abutted |
 | rtl/ | trim_search.sv, and trim_search_cosim.sv, its one-vector wrapper for d_cosim |
 | model/ | column_read.sv, the real-number model of a column read, with its stimulus, fitting and Icarus runner; trim_path.sv, the real-number model of the trim path, tester and comparator; records.toml and records.py, the model records outside CI |
 | tb/ | the trim search's self-checking bench and its reset test, in Icarus |
 | flow/ | the trim search's OpenROAD flow: configuration, SDC, the kit's track and routing settings, run_flow.py and judge.tcl |
-| layout/ | one klayout.db script a drawn cell (pixel.py, sink.py, sampler.py, bias.py, comparator.py, level_shift.py) over the shared drawing helpers in drawing.py, and kit_rules.py, the measurement of LU.b and the wide-metal spacing rules |
+| layout/ | one klayout.db script a drawn cell (pixel.py, sink.py, sampler.py, bias.py, comparator.py, level_shift.py, and column.py, which places the blocks into the macro and writes its LEF, and column_pair.py) over the shared drawing helpers in drawing.py, and kit_rules.py, the measurement of LU.b and the wide-metal spacing rules |
 | benches/ | ngspice decks, one a bench. The column and trim benches share column_fixture.inc, the bench top around the macro (pixel, other rows, bit line wire, co-simulated trim logic with its buffers, supplies, tester, drivers, loads), and the column bench adds the wire loads between the macro's blocks (column_wiring.inc). column_timing.py is the column bench's timeline, gen_column_stimulus.py writes its clocks (column_stimulus.inc) from it, and column_post.py measures its waveforms. read.sp is the drawn pixel's and sink's one-row read through the macro. model_bench.py and model_*.sp are the model bench, logic_bench.py the logic bench's runner |
-| signoff/ | the configurations (butcolumn, and pixel, sink and sampler for the drawn cells), the locked limits (copies, never edited) and the pending list |
+| signoff/ | the configurations (butcolumn; bias, comparator, level_shift, pixel, sampler and sink for the drawn cells; column for the drawn macro and column_pair), the locked limits (copies, never edited) and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, run outside CI |
 | tests/ | tests of the measurement scripts (cases/ holds their inputs) and the planted faults (faults/) |
 | doc/ | the datasheet with its generated results tables (results.py), plots (plots.py, plot_layout.py), the design review table, the crossings and the log of design failures |
