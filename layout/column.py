@@ -105,6 +105,15 @@ class Column:
     def wire(self, layer, *points, width=WIRE):
         self.sheet.wire(layer, width, *points)
 
+    def jog(self, start, turn, end):
+        """Metal4 from start to the height turn, Metal5 across, and Metal4 on to end."""
+        (x1, y1), (x2, y2) = start, end
+        self.wire("Metal4", (x1, y1), (x1, turn))
+        self.stack("Metal4", "Metal5", x1, turn)
+        self.wire("Metal5", (x1, turn), (x2, turn))
+        self.stack("Metal4", "Metal5", x2, turn)
+        self.wire("Metal4", (x2, turn), (x2, y2))
+
     def line(self, net, y, layer="Metal5", width=WIRE):
         """A shared line across the whole strip, labelled at both side edges."""
         self.sheet.rect(layer, 0.0, y - width / 2, WIDTH, y + width / 2)
@@ -154,15 +163,20 @@ def draw_column(layout):
             sheet.rect("Metal2", column_x - 0.15, y - 0.15, x, y + 0.15)
         return column_x, y
 
+    def sink_to_bias(net, column_x, track):
+        """From the sink's pin along its channel track down to the bias's pin; the two pins' heights."""
+        x, y = sink_pin(net, column_x)
+        column.stack("Metal2", "Metal4", x, y, sink)
+        column.wire("Metal4", (x, y), (track, y))
+        pin_x, pin_y = bias_pin(net, bias.at(0.25, 0)[0])
+        column.wire("Metal4", (track, y), (track, pin_y))
+        column.stack("Metal3", "Metal4", track, pin_y)
+        column.wire("Metal3", (track, pin_y), (pin_x, pin_y))
+        column.stack("Metal2", "Metal3", pin_x, pin_y, bias)
+        return y, pin_y
+
     # vbias: sink to bias alone between two vss tracks
-    x, y = sink_pin("vbias", NEAR)
-    column.stack("Metal2", "Metal4", x, y, sink)
-    column.wire("Metal4", (x, y), (VBIAS, y))
-    bottom_x, bottom_y = bias_pin("vbias", bias.at(0.25, 0)[0])
-    column.wire("Metal4", (VBIAS, y), (VBIAS, bottom_y))
-    column.stack("Metal3", "Metal4", VBIAS, bottom_y)
-    column.wire("Metal3", (VBIAS, bottom_y), (bottom_x, bottom_y))
-    column.stack("Metal2", "Metal3", bottom_x, bottom_y, bias)
+    y, bottom_y = sink_to_bias("vbias", NEAR, VBIAS)
     for track, top in ((VSS_LEFT, y - 0.5), (VSS_MIDDLE, sink.at(0, SINK_PINS["col"])[1] - 0.5)):
         column.wire("Metal4", (track, bottom_y - 0.5), (track, top))
         column.stack("Metal4", "Metal5", track, SINK_VSS)
@@ -185,14 +199,7 @@ def draw_column(layout):
     column.wire("Metal2", (COL, sampler_y), (sampler_x, sampler_y), width=0.3)
 
     # ihalf: sink to bias
-    x, y = sink_pin("ihalf", FAR)
-    column.stack("Metal2", "Metal4", x, y, sink)
-    column.wire("Metal4", (x, y), (IHALF, y))
-    pin_x, pin_y = bias_pin("ihalf", bias.at(0.25, 0)[0])
-    column.wire("Metal4", (IHALF, y), (IHALF, pin_y))
-    column.stack("Metal3", "Metal4", IHALF, pin_y)
-    column.wire("Metal3", (IHALF, pin_y), (pin_x, pin_y))
-    column.stack("Metal2", "Metal3", pin_x, pin_y, bias)
+    _, pin_y = sink_to_bias("ihalf", FAR, IHALF)
 
     # below ihalf's pin its track carries vss, so that col and test_sense never run side by side
     column.wire("Metal4", (IHALF, 27.0), (IHALF, pin_y - 0.5))
@@ -236,20 +243,14 @@ def draw_column(layout):
         column.stack("Metal2", "Metal5", pin_x, pin_y, bias)
         if net.startswith("range"):
             shifter = shifters["bias_" + net]
-            track = shifter.at(SHIFT_OUT, 0)[0]
-            start = shifter.at(SHIFT_OUT, SHIFT_HEIGHT - 0.3)[1]
+            track, start = shifter.at(SHIFT_OUT, SHIFT_HEIGHT - 0.3)
             column.stack("Metal3", "Metal4", track, start, shifter)
+            column.wire("Metal4", (track, start), (track, pin_y))
         else:
             track = CODE_TRACKS[net]
-            turn = CODE_TURNS[net]
             out_x, out_y = shifters[net].at(SHIFT_OUT, SHIFT_HEIGHT - 0.3)
             column.stack("Metal3", "Metal4", out_x, out_y, shifters[net])
-            column.wire("Metal4", (out_x, out_y), (out_x, turn))
-            column.stack("Metal4", "Metal5", out_x, turn)
-            column.wire("Metal5", (out_x, turn), (track, turn))
-            column.stack("Metal4", "Metal5", track, turn)
-            start = turn
-        column.wire("Metal4", (track, start), (track, pin_y))
+            column.jog((out_x, out_y), CODE_TURNS[net], (track, pin_y))
         column.stack("Metal4", "Metal5", track, pin_y)
         column.wire("Metal5", (track, pin_y), (pin_x, pin_y))
 
@@ -264,11 +265,7 @@ def draw_column(layout):
     out_x, out_y = shifters["strobe"].at(SHIFT_OUT, SHIFT_HEIGHT - 0.3)
     strobe_x, strobe_y = comparator.at(-2.87, -24.55)
     column.stack("Metal3", "Metal4", out_x, out_y, shifters["strobe"])
-    column.wire("Metal4", (out_x, out_y), (out_x, STROBE_TURN))
-    column.stack("Metal4", "Metal5", out_x, STROBE_TURN)
-    column.wire("Metal5", (out_x, STROBE_TURN), (strobe_x, STROBE_TURN))
-    column.stack("Metal4", "Metal5", strobe_x, STROBE_TURN)
-    column.wire("Metal4", (strobe_x, STROBE_TURN), (strobe_x, strobe_y))
+    column.jog((out_x, out_y), STROBE_TURN, (strobe_x, strobe_y))
     column.stack("Metal2", "Metal4", strobe_x, strobe_y, comparator)
 
     # per-column inputs at the bottom edge, into the bottom row
@@ -303,11 +300,7 @@ def draw_column(layout):
     if pin_x < IBUF_TRUNK:
         sheet.rect("Metal2", pin_x, pin_y - 0.15, IBUF_TRUNK + 0.15, pin_y + 0.15)
     tap_x, tap_y = sampler.at(1.05, 4.0)
-    column.wire("Metal4", (IBUF_TRUNK, pin_y), (IBUF_TRUNK, IBUF_TURN))
-    column.stack("Metal4", "Metal5", IBUF_TRUNK, IBUF_TURN)
-    column.wire("Metal5", (IBUF_TRUNK, IBUF_TURN), (tap_x, IBUF_TURN))
-    column.stack("Metal4", "Metal5", tap_x, IBUF_TURN)
-    column.wire("Metal4", (tap_x, IBUF_TURN), (tap_x, tap_y))
+    column.jog((IBUF_TRUNK, pin_y), IBUF_TURN, (tap_x, tap_y))
     column.stack("Metal1", "Metal4", tap_x, tap_y, sampler)
 
     # supplies: vss and vdd trunks on the right, each block tapped to its line or trunk
