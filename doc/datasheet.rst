@@ -804,8 +804,9 @@ Soft-reset lag
 
 Soft reset, 1 us long (rst from 3.2 to 4.2 us of the row), returns the photodiode only part of the way
 after a bright frame, which is the known cost of soft reset in a 3T pixel. The first frame after a step
-from dark to a 200 mV exposure reads low by 30.3% at typical, 18.1% at slow_cold, 22.8% at slow_hot and
-43.6% at fast_hot (lag_pct, column bench, CI run at 5298016, every block extracted). Steady exposures read correctly, and the gain and swing rows
+from dark to a 200 mV exposure reads low by 30.6% at typical, 18.1% at slow_cold, 22.8% at slow_hot and
+44.1% at fast_hot (lag_pct, column bench, CI run at 2e135a3, every block extracted, with the measured wiring
+between them). Steady exposures read correctly, and the gain and swing rows
 are taken on the second of two repeated frames of each exposure (the third of three for the first, dark
 exposure), where a further frame moves the held signal by less than 0.2 mV. A flushed reset (hard, then soft) would
 remove the lag and is not part of this design.
@@ -824,7 +825,8 @@ row selected and the signal sample tracking, and adds:
 - the two buffers' own noise (120.9 uV), which overlaps the sampled kT/C, so the sum errs high.
 
 The total is 431.7 uV rms differential against the specification's 450 uV stretch limit (noise bench,
-typical, every block extracted, the CI run at commit 5298016).
+typical, every block extracted, the CI runs at commits 5298016 and 2e135a3, which gave the same total; the
+parts above are from the first).
 
 Real-number model
 -----------------
@@ -868,8 +870,8 @@ until the sink leaves saturation.
 
 The planted fault gate_return fires the sink's one-shot at sel rise instead of after sel falls, in the
 schematic and the layout, so the gate returns from vdd during the read. The model, which cannot know it,
-then misses the transistor readout by 30.7 to 42.3% over the corners, and the row model_readout_2ua fails
-(faults check of the CI run at 5298016).
+then misses the transistor readout by 30.7 to 42.0% over the corners, and the row model_readout_2ua fails
+(faults check of the CI run at 2e135a3).
 
 Trim logic
 ----------
@@ -914,7 +916,7 @@ Plots
 
 ``make plots`` writes the plots below from the last signoff run in build/signoff (the column and model
 benches) and the drawn cells from build/gds, and the generated tables of this document. The plots and
-tables in the repository come from the CI run at commit 5298016.
+tables in the repository come from the CI run at commit 2e135a3.
 
 .. list-table::
    :header-rows: 1

@@ -27,8 +27,8 @@ Findings
      - Column bench prints vbias_settle_us beside readout_us. The rows model_readout_2ua (every corner)
        and model_readout_sweep judge the model against the transistor read. The planted fault gate_return,
        a one-shot that fires at sel rise so that the gate returns from vdd during the read, moves the
-       model's error past 15% (30.7 to 42.3% over the corners, model bench, every block extracted, in
-       the faults check of the CI run at 5298016).
+       model's error past 15% (30.7 to 42.0% over the corners, model bench, every block extracted, in
+       the faults check of the CI run at 2e135a3).
    * - R2
      - With Idac = Iu (48 + code) the trim reaches -19% to +33% only, and a weak-inversion reference on
        rppd runs 23% low at slow_cold, so code 31 gives 1.906 uA.
@@ -362,8 +362,10 @@ extracted cells.
      - vbias on two Metal4 spines between the array's columns and on the channel track nearest the switch
        rows, a vss track between it and ihalf, the array's gates on poly lines under a Metal1 plane tied
        to vdd, and the DAC's bit lines, which join vbias through the closed switches, spread apart: 32.8 fF
-       of wiring on vbias, 0.34 fF to gate_p and 0.2 fF to ihalf. The reads take 0.3267 and 0.3180 us at 4
+       of wiring on vbias, 0.34 fF to gate_p and 0.2 fF to ihalf. The reads took 0.3267 and 0.3180 us at 4
        and 8 uA (model bench, typical, every block extracted), 0.973, against 1.020 with the first fold.
+       With the model's read deck holding its step fine only through the read and the macro's measured
+       wiring on vbias and col they take 0.3310 and 0.3209 us, 0.969 (CI run at 2e135a3).
      - Row readout_8ua_against_4ua and model_readout_sweep (exist).
    * - E3
      - The kit's PCell library writes fixed-name files into the system temp directory, so two KLayout runs
@@ -392,8 +394,9 @@ extracted cells.
        while the line settles and ngspice's looser truncation error (trtol 7) in each row's one-shot and
        exposure, the comparator offset bench holds its step fine only around its strobes, the dac bench
        finds the 27 C code by bisection, and the dac and model decks go straight to gmin stepping. .ci/run
-       prints its wall and CPU time. At 5298016 make test took 24.4 min and 157 CPU-min, still above the
-       150 CPU-min aimed at.
+       prints its wall and CPU time, and the model bench's read deck holds its step fine only through the
+       read. At 2e135a3, with the column macro's configuration, make test took 22.5 min and 139.6 CPU-min
+       (157 at 5298016).
      - .ci/run on a clean clone (exists).
    * - E6
      - The drawn bias is 238.8 um wide, so a macro that stacks the blocks is 239 um wide, 34 pixel pitches.

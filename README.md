@@ -30,62 +30,62 @@ logic's bench and flow.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone with an empty HOME at commit 5298016,
-which ended SIGNOFF PASS for every configuration: butcolumn, and bias, comparator, level_shift, pixel,
-sampler and sink for the drawn cells. Each figure is the worst over the four corners (typical, slow_cold,
-slow_hot, fast_hot) unless the row names one, with all six analog blocks simulated from their extracted
-layouts and the logic's standard-cell buffers from the kit's SPICE. The datasheet gives every row at each
-corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone with an empty HOME at commit 2e135a3,
+which ended SIGNOFF PASS for every configuration: butcolumn; column, the drawn macro and column_pair; and
+bias, comparator, level_shift, pixel, sampler and sink for the drawn cells. Each figure is the worst over
+the four corners (typical, slow_cold, slow_hot, fast_hot) unless the row names one, with all six analog
+blocks simulated from their extracted layouts, the measured wiring between them in the column bench, and
+the logic's standard-cell buffers from the kit's SPICE. The datasheet gives every row at each corner.
 
 | row | limit | figure | bench |
 |---|---|---|---|
-| readout time, select to line within 0.25 mV, trimmed 2 uA | at most 1.2 us | 0.542 us (slow_hot); 0.401 to 0.447 us in 10 mismatch samples at slow_cold | column |
-| linear differential swing, 2.7 V, slow, -20 C | at least 0.3 V | 0.780 V; 0.774 to 0.792 V in 10 mismatch samples | column |
-| gain over a 200 mV photodiode drop | 0.7 to 1.0 | 0.789 (slow_hot) to 0.848 (fast_hot) | column |
+| readout time, select to line within 0.25 mV, trimmed 2 uA | at most 1.2 us | 0.549 us (slow_hot); 0.406 to 0.442 us in 10 mismatch samples at slow_cold | column |
+| readout time through the whole extracted macro, 2 uA at the nominal code | at most 1.2 us | 0.556 us (slow_hot) | read, signoff/column.toml |
+| linear differential swing, 2.7 V, slow, -20 C | at least 0.3 V | 0.780 V; 0.776 to 0.791 V in 10 mismatch samples | column |
+| gain over a 200 mV photodiode drop | 0.7 to 1.0 | 0.790 (slow_hot) to 0.848 (fast_hot) | column |
 | column bias after trim | 1.9 to 2.1 uA | 1.991 to 2.026 uA; 1.962 to 2.013 uA in 10 mismatch samples at slow_cold | column |
 | trim code monotonic, smallest step over mean step | at least 0% | 99.9%; 70.3% in 30 mismatch samples at slow_cold | dac |
-| sink current between reads | at most 10 nA | 2.37 nA (slow_hot) | column |
+| sink current between reads | at most 10 nA | 2.63 nA (slow_hot) | column |
 | bias start-up after a 10 us ramp | at most 5 us | 2.17 us (slow_cold) | startup |
 | self-biased loop, peak return ratio | at most 0.9 | 0.401 | bias_loop |
 | offset sigma after sampling, before trim, 30 samples at typical | at most 3 mV | 1.03 mV | offset |
 | column power, mean over a 10 us row, typical | at most 160 uW | 65.7 uW | column |
-| model readout against transistors at 2 uA | within 15% | 7.3 to 9.0% | model |
-| model readout against transistors at 1, 2, 4, 8 uA, typical | within 15% | 9.0% | model |
+| model readout against transistors at 2 uA | within 15% | 7.7 to 8.8% | model |
+| model readout against transistors at 1, 2, 4, 8 uA, typical | within 15% | 8.4% | model |
 | trim logic bench, 8079 cases | no failure | 0 | logic |
 | reset test in Icarus | no unknown output | 0 | logic |
-| setup and hold slack, slow and fast libraries, 5% derate | at least 0 ns | 1759 ns and 0.178 ns | flow |
+| setup and hold slack, slow and fast libraries, 5% derate | at least 0 ns | 1759 ns and 0.180 ns | flow |
 | routing and DRC violations | none | 0 | flow |
 | stretch: read noise, estimate from .noise with reset and sampled kT/C | at most 450 uV | 432 uV | noise |
 | stretch: energy per row at 2 uA over 8 uA (model), typical | below 1 | 0.304 | model |
 
 The project's own rows (stored-code bias, bias in the 200 mV read, buffer and bias supply currents, the
 code's reach, bias after trim in mismatch, the level shifters at crossed supplies, the sink current on
-each range, the 8 uA read against the 4 uA read at 0.973, and the comparator's offsets) are all met, and are
-in the datasheet. The four planted faults are caught: a cut start-up path by the startup row (14.7 to
-25 us), the sink's source drawn to vss by LVS, a strobe on the wrong phase of trim_clk by the logic bench
-(8078 misses), and the sink's one-shot firing at sel rise by the model's agreement at 2 uA (30.7 to 42.3%
-over the corners, model bench, every block extracted).
+each range, the 8 uA read against the 4 uA read at 0.969, the comparator's offsets, and the trim search on
+the macro's flat extraction at 1.991 to 2.026 uA) are all met, and are in the datasheet. The five planted
+faults are caught: a cut start-up path by the startup row (14.7 to 25 us), the sink's source drawn to vss
+by LVS, a strobe on the wrong phase of trim_clk by the logic bench (8078 misses), the sink's one-shot firing
+at sel rise by the model's agreement at 2 uA (30.7 to 42.0% over the corners, model bench, every block
+extracted), and a per-column code line drawn to both side edges by column_pair's LVS.
 
-The bias is drawn as a strip 78.69 um wide, the sink's width, with 32.8 fF of wiring on vbias.
+The column macro is a strip 80.0 um wide and 292.5 um tall (23,400 um2) with its LEF abstract, and its
+routed trim logic is a block 78 um wide (6,672 um2) that stands below it. With one pixel the column takes
+30,106 um2.
 
 ## Run times
 
-`.ci/run` on a fresh clone at b26d137, whose code differs from 5298016's only in the model line deck's
-operating-point check: `make test` ran for 23.7 minutes on 8 cores and used 153 CPU-minutes (152.3 user,
-1.0 system). The wall time is inside the 30 minutes aimed at; the CPU time is 3 minutes above the 150
-aimed at (157 at 5298016, 185 at b7fc166, about 281 for the benches alone before that). At 153
-CPU-minutes a machine with 2 cores needs at least 77 minutes, inside CI's 120; no run was made on 2 cores.
-The column bench is most of it, 14 runs of about 4 minutes each unloaded (typical); each trim run takes
-about 1.4 minutes, each dac run about 14 s, each offset run about 15 s and the model bench about 2.5
-minutes at typical.
+`.ci/run` on a fresh clone at 2e135a3: `make test` ran for 22.5 minutes on 8 cores and used 139.6
+CPU-minutes (138.6 user, 1.0 system), inside the 30 minutes and 150 CPU-minutes aimed at. The run before
+the macro's configuration was added, at 8d9f2b5, took 22.5 minutes and 134.5 CPU-minutes (153 at b26d137,
+157 at 5298016, 185 at b7fc166). At 139.6 CPU-minutes a machine with 2 cores needs at least 70 minutes,
+inside CI's 120; no run was made on 2 cores. The column bench is most of it, 14 runs of about 4 minutes
+each unloaded (typical); each trim run takes about 1.4 minutes, each dac run about 14 s, each offset run
+about 15 s and the model bench about 2 minutes at typical.
 
 ## Open items
 
-The pending list, signoff/pending, which CI prints, holds what is not built: the column macro (the six
-drawn blocks wired into one cell with its LEF, an abutted pair and its own configuration; the trim logic is
-judged from its RTL and its routed block), and one tool item, the extraction leaving the sink delay
-resistor's body as a floating node. CI's CPU time is above its aim (see Run times). These properties of the
-design are stated in the datasheet:
+The pending list, signoff/pending, which CI prints, holds one tool item: the extraction leaves the sink
+delay resistor's body as a floating node. These properties of the design are stated in the datasheet:
 
 - Gate oxide at 3.6 V. Many devices hold the whole supply across their oxide at the top of the supply
   range, above the kit's 3.3 V rating; the datasheet lists them by block with their exposure.
