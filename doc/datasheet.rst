@@ -248,7 +248,10 @@ vbias runs from the bias to the sink alone on a Metal4 track of the left channel
 41 um long. col, ihalf, test_sense and trim_mode share that channel, with vss on ihalf's track below its
 pin so that col and test_sense never run side by side. The DAC's code and range lines come up the right
 side and cross the bias's pin rows on Metal5, and strobe reaches the comparator from below, away from
-test_sense and vbias. The macro's flat extraction (signoff extract of signoff/column.toml at 1f9c300) gives
+test_sense and vbias. On their way to the pins the eight code and range lines cross the Metal4 tracks of
+vbias and test_sense once each, unshielded, with 0.19 to 0.31 fF to vbias and at most 0.16 fF to
+test_sense a line (1.97 and 0.58 fF for all eight), and strobe_hv has nothing measurable to test_sense.
+They switch only in the trim search, whose strobe comes 12.5 us after each code change. The macro's flat extraction (signoff extract of signoff/column.toml at 1f9c300) gives
 vbias 12.8 fF of wiring between the blocks, test_sense 76.3 fF (most of it to the vss tracks), col 42.1 fF,
 out_signal 3.4 fF and out_reset 3.7 fF. The column bench's fixture carries these as loads
 (benches/column_wiring.inc), and the model bench's read and line decks carry vbias's and col's.
