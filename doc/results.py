@@ -301,23 +301,20 @@ def trim_logic_area(folder):
 
 def area_rows(runs):
     """The blocks inside the macro, then the column: the drawn macro, its routed logic and one pixel."""
+    def drawn(cell, config, count, name):
+        area, _ = cell_figures(runs / config, cell)
+        lines.append([name, str(count), f"{area:.1f}", f"{area * count:.1f}",
+                      f"{cell}.area_um2, signoff's {config} configuration"])
+        return area * count
+
     lines = []
-    blocks = 0.0
-    for cell, count in CELLS.items():
-        if cell == "pixel":
-            continue
-        area, _ = cell_figures(runs / cell, cell)
-        blocks += area * count
-        lines.append([CELL_NAMES.get(cell, cell), str(count), f"{area:.1f}", f"{area * count:.1f}",
-                      f"{cell}.area_um2, signoff's {cell} configuration"])
+    blocks = sum(drawn(cell, cell, count, CELL_NAMES.get(cell, cell)) for cell, count in CELLS.items()
+                 if cell != "pixel")
     lines.append(["blocks inside the macro", "", "", f"{blocks:.1f}", "sum"])
-    macro, _ = cell_figures(runs / MACROS["column"], "column")
-    lines.append(["column macro (drawn)", "1", f"{macro:.1f}", f"{macro:.1f}",
-                  "column.area_um2, signoff's column configuration"])
+    macro = drawn("column", MACROS["column"], 1, "column macro (drawn)")
     logic = trim_logic_area(runs / "butcolumn")
     lines.append(["trim logic", "1", f"{logic:.1f}", f"{logic:.1f}", f"{FLOW_AREA}, flow bench (routed block)"])
-    pixel, _ = cell_figures(runs / "pixel", "pixel")
-    lines.append([CELL_NAMES["pixel"], "1", f"{pixel:.1f}", f"{pixel:.1f}", "pixel.area_um2, signoff's pixel configuration"])
+    pixel = drawn("pixel", "pixel", 1, CELL_NAMES["pixel"])
     lines.append(["column", "", "", f"{macro + logic + pixel:.1f}", "macro, trim logic and pixel"])
     return lines
 

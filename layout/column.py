@@ -5,13 +5,14 @@ import pya
 
 # klayout -r does not put the script's folder on the module path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import OUT_DIR, DrawError, Sheet, write, write_lef
+from drawing import LAYERS, METALS, DrawError, Sheet, import_cell, write, write_lef
 
 WIDTH = 80.0
 TOP = 292.5
 WIRE = 0.24
 RAIL = 0.6
-LEAF_METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
+# the blocks' metal that new vias are checked against
+LEAF_METALS = {layer: LAYERS[layer] for layer in METALS if layer != "TopMetal1"}
 
 # the left channel's Metal4 tracks, between the bit-line side pins of the sink and the bias
 VSS_LEFT, VBIAS, VSS_MIDDLE, COL, IHALF, TEST_SENSE, VSS_RIGHT, TRIM_MODE = 2.0, 2.6, 3.2, 3.8, 4.4, 5.0, 5.6, 6.2
@@ -31,7 +32,7 @@ TEST_SENSE_BRANCH = 73.1
 CODE_TRACKS = {"code0": 60.5, "code1": 61.1, "code2": 61.7, "code3": 62.3, "code4": 62.9, "check_high": 63.5}
 CODE_TURNS = {"check_high": 21.4, "code4": 22.0, "code3": 22.6, "code2": 23.2, "code1": 23.8, "code0": 24.4}
 STROBE_TURN, IBUF_TURN = 25.0, 26.4
-VSS_TRUNK, VDD_TRUNK, IBUF_TRUNK = 77.4, 78.4, 79.26
+VSS_TRUNK, VDD_TRUNK = 77.4, 78.4
 
 # level shifters: the bottom row takes the per-column inputs, the range pair sits above the comparator
 SHIFT_ROW = ["trim_mode", "strobe", "check_high", "code4", "code3", "code2", "code1", "code0"]
@@ -46,13 +47,7 @@ class Leaf:
     """A drawn block placed in the strip, with its own metal to check new vias against."""
 
     def __init__(self, sheet, name, left, bottom, mirror=False):
-        source = pya.Layout()
-        source.read(os.path.join(OUT_DIR, name + ".gds"))
-        if abs(source.dbu - sheet.layout.dbu) > 1e-9:
-            raise DrawError(f"{name}: database unit {source.dbu}")
-        self.cell = sheet.layout.cell(name) or sheet.layout.create_cell(name)
-        if self.cell.bbox().empty():
-            self.cell.copy_tree(source.top_cell())
+        self.cell = import_cell(sheet.layout, name)
         # mirrored about its vertical axis: KLayout's mirror flips y, so it is turned half round too
         rotation = 180 if mirror else 0
         box = pya.DCplxTrans(1, rotation, mirror, 0, 0) * self.cell.dbbox()
@@ -97,9 +92,8 @@ class Column:
 
     def stack(self, bottom, top, x, y, owner=None):
         """A via stack, checked against the blocks' metal on the layers it adds."""
-        order = list(LEAF_METALS) + ["TopMetal1"]
-        layers = [layer for layer in order[order.index(bottom):order.index(top) + 1] if layer in LEAF_METALS]
-        self.clear(layers if owner is not None else layers, x, y, 0.4, owner)
+        layers = [layer for layer in METALS[METALS.index(bottom):METALS.index(top) + 1] if layer in LEAF_METALS]
+        self.clear(layers, x, y, 0.4, owner)
         self.sheet.via(bottom, top, x, y)
 
     def wire(self, layer, *points, width=WIRE):
@@ -151,24 +145,21 @@ def draw_column(layout):
         column.line(net, y)
     sheet.rect("Metal5", 0.0, SINK_VSS - WIRE / 2, WIDTH, SINK_VSS + WIRE / 2)
 
-    def sink_pin(net, column_x):
-        x, y = sink.at(-0.5, SINK_PINS[net])
+    def left_pin(leaf, net, column_x):
+        """The block's left-edge Metal2 pin, its stub run out to column_x where the via goes."""
+        local_x, pins = (-0.5, SINK_PINS) if leaf is sink else (0.25, BIAS_PINS)
+        x, y = leaf.at(local_x, pins[net])
         if column_x < x:
             sheet.rect("Metal2", column_x - 0.15, y - 0.15, x, y + 0.15)
         return column_x, y
 
-    def bias_pin(net, column_x):
-        x, y = bias.at(0.25, BIAS_PINS[net])
-        if column_x < x:
-            sheet.rect("Metal2", column_x - 0.15, y - 0.15, x, y + 0.15)
-        return column_x, y
 
     def sink_to_bias(net, column_x, track):
         """From the sink's pin along its channel track down to the bias's pin; the two pins' heights."""
-        x, y = sink_pin(net, column_x)
+        x, y = left_pin(sink, net, column_x)
         column.stack("Metal2", "Metal4", x, y, sink)
         column.wire("Metal4", (x, y), (track, y))
-        pin_x, pin_y = bias_pin(net, bias.at(0.25, 0)[0])
+        pin_x, pin_y = left_pin(bias, net, bias.at(0.25, 0)[0])
         column.wire("Metal4", (track, y), (track, pin_y))
         column.stack("Metal3", "Metal4", track, pin_y)
         column.wire("Metal3", (track, pin_y), (pin_x, pin_y))
@@ -182,13 +173,13 @@ def draw_column(layout):
         column.stack("Metal4", "Metal5", track, SINK_VSS)
 
     # sel down to its shared line
-    x, y = sink_pin("sel", FAR)
+    x, y = left_pin(sink, "sel", FAR)
     column.stack("Metal2", "Metal4", x, y, sink)
     column.wire("Metal4", (x, y), (x, SHARED["sel"]))
     column.stack("Metal4", "Metal5", x, SHARED["sel"])
 
     # col: the bit line port at the top edge, down the channel to the sampler
-    x, y = sink_pin("col", NEAR)
+    x, y = left_pin(sink, "col", NEAR)
     column.stack("Metal2", "Metal5", x, y, sink)
     column.to_edge("Metal5", x, y, TOP)
     column.edge_pin("Metal5", "col", x, TOP)
@@ -206,40 +197,42 @@ def draw_column(layout):
     column.stack("Metal4", "Metal5", IHALF, SHARED["vss"])
 
     # test_sense: down the channel to the bottom edge, with a branch to the comparator
-    x, y = sink_pin("test_sense", NEAR)
+    x, y = left_pin(sink, "test_sense", NEAR)
     column.stack("Metal2", "Metal4", x, y, sink)
     column.wire("Metal4", (x, y), (TEST_SENSE, y))
     column.to_edge("Metal4", TEST_SENSE, y, 0.0)
     column.edge_pin("Metal4", "test_sense", TEST_SENSE, 0.0)
-    inp_x, inp_y = comparator.at(-6.3, 6.23)
+    def into_input(local_x, line_y):
+        """From a Metal5 line down on Metal4 into a comparator input's Metal3 strap."""
+        x, y = comparator.at(local_x, 6.23)
+        column.stack("Metal4", "Metal5", x, line_y)
+        column.wire("Metal4", (x, line_y), (x, y))
+        column.stack("Metal3", "Metal4", x, y, comparator)
+        # the via's pad and the input strap's widened top would leave a notch between them
+        sheet.rect("Metal3", x - 0.145, y - 0.25, x + 0.145, y + 0.55)
+        return x
+
+    inp_x = comparator.at(-6.3, 0)[0]
     column.stack("Metal4", "Metal5", TEST_SENSE, TEST_SENSE_BRANCH)
     column.wire("Metal5", (TEST_SENSE, TEST_SENSE_BRANCH), (inp_x, TEST_SENSE_BRANCH))
-    column.stack("Metal4", "Metal5", inp_x, TEST_SENSE_BRANCH)
-    column.wire("Metal4", (inp_x, TEST_SENSE_BRANCH), (inp_x, inp_y))
-    column.stack("Metal3", "Metal4", inp_x, inp_y, comparator)
-    # the via's pad and the input strap's widened top would leave a notch between them
-    sheet.rect("Metal3", inp_x - 0.145, inp_y - 0.25, inp_x + 0.145, inp_y + 0.55)
+    into_input(-6.3, TEST_SENSE_BRANCH)
     column.wire("Metal4", (VSS_RIGHT, 27.0), (VSS_RIGHT, y - 0.1))
     for y_tap in (SHARED["vss"], SINK_VSS):
         column.stack("Metal4", "Metal5", VSS_RIGHT, y_tap)
 
     # trim_mode: from its shifter up the channel to the sink
-    x, y = sink_pin("trim_mode", FAR)
+    x, y = left_pin(sink, "trim_mode", FAR)
     column.stack("Metal2", "Metal4", x, y, sink)
     out_x, out_y = shifters["trim_mode"].at(SHIFT_OUT, SHIFT_HEIGHT - 0.3)
     column.wire("Metal4", (x, y), (TRIM_MODE, y), (TRIM_MODE, out_y), (out_x, out_y))
     column.stack("Metal3", "Metal4", out_x, out_y, shifters["trim_mode"])
 
     # test_ref into the comparator's inn
-    inn_x, inn_y = comparator.at(6.3, 6.23)
-    column.stack("Metal4", "Metal5", inn_x, SHARED["test_ref"])
-    column.wire("Metal4", (inn_x, SHARED["test_ref"]), (inn_x, inn_y))
-    column.stack("Metal3", "Metal4", inn_x, inn_y, comparator)
-    sheet.rect("Metal3", inn_x - 0.145, inn_y - 0.25, inn_x + 0.145, inn_y + 0.55)
+    into_input(6.3, SHARED["test_ref"])
 
     # the DAC's code lines: up the right side, across the bias's pin rows on Metal5
     for index, net in enumerate(["range1", "range0", "code0", "code1", "code2", "code3", "code4", "check_high"]):
-        pin_x, pin_y = bias_pin(net, NEAR - 0.1 if index % 2 == 0 else FAR + 0.05)
+        pin_x, pin_y = left_pin(bias, net, NEAR - 0.1 if index % 2 == 0 else FAR + 0.05)
         column.stack("Metal2", "Metal5", pin_x, pin_y, bias)
         if net.startswith("range"):
             shifter = shifters["bias_" + net]
@@ -294,13 +287,12 @@ def draw_column(layout):
         column.wire("Metal2", (pad_x, pad_y), (exit_x, pad_y), (exit_x, y_line))
         column.stack("Metal2", "Metal5", exit_x, y_line)
 
-    # ibuf from the bias's right edge, round to the sampler's followers from below
+    # ibuf from the bias's right edge, straight down its pin's x and round to the sampler's followers
+    # from below
     pin_x, pin_y = bias.at(78.06, 41.61)
-    column.stack("Metal2", "Metal4", IBUF_TRUNK, pin_y, bias)
-    if pin_x < IBUF_TRUNK:
-        sheet.rect("Metal2", pin_x, pin_y - 0.15, IBUF_TRUNK + 0.15, pin_y + 0.15)
+    column.stack("Metal2", "Metal4", pin_x, pin_y, bias)
     tap_x, tap_y = sampler.at(1.05, 4.0)
-    column.jog((IBUF_TRUNK, pin_y), IBUF_TURN, (tap_x, tap_y))
+    column.jog((pin_x, pin_y), IBUF_TURN, (tap_x, tap_y))
     column.stack("Metal1", "Metal4", tap_x, tap_y, sampler)
 
     # supplies: vss and vdd trunks on the right, each block tapped to its line or trunk

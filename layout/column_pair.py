@@ -5,7 +5,7 @@ import pya
 
 # klayout -r does not put the script's folder on the module path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import LAYERS, OUT_DIR, PIN_PURPOSE, TEXT_PURPOSE, DrawError, Sheet, write
+from drawing import LAYERS, PIN_PURPOSE, TEXT_PURPOSE, DrawError, Sheet, import_cell, write
 
 # lines that cross both side edges at one height and join when columns abut
 SHARED = {"vdd", "vss", "vdd_core", "vdd_bias", "vdd_buffer", "vss_sink", "sel", "shs", "shr", "test_ref",
@@ -34,10 +34,7 @@ def column_pins(cell, layout):
 
 def draw_column_pair(layout):
     sheet = Sheet(layout, "column_pair")
-    source = pya.Layout()
-    source.read(os.path.join(OUT_DIR, "column.gds"))
-    column = layout.create_cell("column")
-    column.copy_tree(source.top_cell())
+    column = import_cell(layout, "column")
     width = column.dbbox().width()
     if abs(column.dbbox().left) > 1e-6:
         raise DrawError("the column's outline does not start at x = 0")

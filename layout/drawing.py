@@ -206,6 +206,20 @@ def wire_row(sheet, channel, devices, rail, rail_y, facing, local=()):
                 drop(sheet, channel, device.gate_net, x, contact)
 
 
+def import_cell(layout, name):
+    """The drawn cell OUT_DIR/NAME.gds as a cell of this layout, copied in once."""
+    cell = layout.cell(name)
+    if cell is not None:
+        return cell
+    source = pya.Layout()
+    source.read(os.path.join(OUT_DIR, name + ".gds"))
+    if abs(source.dbu - layout.dbu) > 1e-9:
+        raise DrawError(f"{name}: database unit {source.dbu}")
+    cell = layout.create_cell(name)
+    cell.copy_tree(source.top_cell())
+    return cell
+
+
 def size(params, key):
     return float(params[key].rstrip("u"))
 
