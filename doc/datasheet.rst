@@ -250,7 +250,7 @@ pin so that col and test_sense never run side by side. The DAC's code and range 
 side and cross the bias's pin rows on Metal5, and strobe reaches the comparator from below, away from
 test_sense and vbias. On their way to the pins the eight code and range lines cross the Metal4 tracks of
 vbias and test_sense once each, unshielded, with 0.19 to 0.31 fF to vbias and at most 0.16 fF to
-test_sense a line (1.97 and 0.58 fF for all eight), and strobe_hv has nothing measurable to test_sense.
+test_sense a line (1.97 and 0.58 fF for all eight, signoff extract of signoff/column.toml at 1f9c300), and strobe_hv has nothing measurable to test_sense.
 They switch only in the trim search, whose strobe comes 12.5 us after each code change. The macro's flat extraction (signoff extract of signoff/column.toml at 1f9c300) gives
 vbias 12.8 fF of wiring between the blocks, test_sense 76.3 fF (most of it to the vss tracks), col 42.1 fF,
 out_signal 3.4 fF and out_reset 3.7 fF. The column bench's fixture carries these as loads
@@ -808,7 +808,7 @@ Soft-reset lag
 Soft reset, 1 us long (rst from 3.2 to 4.2 us of the row), returns the photodiode only part of the way
 after a bright frame, which is the known cost of soft reset in a 3T pixel. The first frame after a step
 from dark to a 200 mV exposure reads low by 30.6% at typical, 18.1% at slow_cold, 22.8% at slow_hot and
-44.1% at fast_hot (lag_pct, column bench, CI run at 2e135a3, every block extracted, with the measured wiring
+44.1% at fast_hot (lag_pct, column bench, CI run at dc80194, every block extracted, with the measured wiring
 between them). Steady exposures read correctly, and the gain and swing rows
 are taken on the second of two repeated frames of each exposure (the third of three for the first, dark
 exposure), where a further frame moves the held signal by less than 0.2 mV. A flushed reset (hard, then soft) would
@@ -828,7 +828,7 @@ row selected and the signal sample tracking, and adds:
 - the two buffers' own noise (120.9 uV), which overlaps the sampled kT/C, so the sum errs high.
 
 The total is 431.7 uV rms differential against the specification's 450 uV stretch limit (noise bench,
-typical, every block extracted, the CI runs at commits 5298016 and 2e135a3, which gave the same total; the
+typical, every block extracted, the CI runs at commits 5298016 and dc80194, which gave the same total; the
 parts above are from the first).
 
 Real-number model
@@ -874,7 +874,7 @@ until the sink leaves saturation.
 The planted fault gate_return fires the sink's one-shot at sel rise instead of after sel falls, in the
 schematic and the layout, so the gate returns from vdd during the read. The model, which cannot know it,
 then misses the transistor readout by 30.7 to 42.0% over the corners, and the row model_readout_2ua fails
-(faults check of the CI run at 2e135a3).
+(faults check of the CI run at dc80194).
 
 Trim logic
 ----------
@@ -919,7 +919,7 @@ Plots
 
 ``make plots`` writes the plots below from the last signoff run in build/signoff (the column and model
 benches) and the drawn cells from build/gds, and the generated tables of this document. The plots and
-tables in the repository come from the CI run at commit 2e135a3.
+tables in the repository come from the CI run at commit dc80194.
 
 .. list-table::
    :header-rows: 1

@@ -28,7 +28,7 @@ Findings
        and model_readout_sweep judge the model against the transistor read. The planted fault gate_return,
        a one-shot that fires at sel rise so that the gate returns from vdd during the read, moves the
        model's error past 15% (30.7 to 42.0% over the corners, model bench, every block extracted, in
-       the faults check of the CI run at 2e135a3).
+       the faults check of the CI run at dc80194).
    * - R2
      - With Idac = Iu (48 + code) the trim reaches -19% to +33% only, and a weak-inversion reference on
        rppd runs 23% low at slow_cold, so code 31 gives 1.906 uA.
@@ -365,7 +365,7 @@ extracted cells.
        of wiring on vbias, 0.34 fF to gate_p and 0.2 fF to ihalf. The reads took 0.3267 and 0.3180 us at 4
        and 8 uA (model bench, typical, every block extracted), 0.973, against 1.020 with the first fold.
        With the model's read deck holding its step fine only through the read and the macro's measured
-       wiring on vbias and col they take 0.3310 and 0.3209 us, 0.969 (CI run at 2e135a3).
+       wiring on vbias and col they take 0.3310 and 0.3209 us, 0.969 (CI run at dc80194).
      - Row readout_8ua_against_4ua and model_readout_sweep (exist).
    * - E3
      - The kit's PCell library writes fixed-name files into the system temp directory, so two KLayout runs
@@ -395,7 +395,7 @@ extracted cells.
        exposure, the comparator offset bench holds its step fine only around its strobes, the dac bench
        finds the 27 C code by bisection, and the dac and model decks go straight to gmin stepping. .ci/run
        prints its wall and CPU time, and the model bench's read deck holds its step fine only through the
-       read. At 2e135a3, with the column macro's configuration, make test took 22.5 min and 139.6 CPU-min
+       read. At dc80194, with the column macro's configuration, make test took 21.9 min and 136.5 CPU-min
        (157 at 5298016).
      - .ci/run on a clean clone (exists).
    * - E6

@@ -30,7 +30,7 @@ logic's bench and flow.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone with an empty HOME at commit 2e135a3,
+Every figure below comes from one run of `.ci/run` on a fresh clone with an empty HOME at commit dc80194,
 which ended SIGNOFF PASS for every configuration: butcolumn; column, the drawn macro and column_pair; and
 bias, comparator, level_shift, pixel, sampler and sink for the drawn cells. Each figure is the worst over
 the four corners (typical, slow_cold, slow_hot, fast_hot) unless the row names one, with all six analog
@@ -74,10 +74,11 @@ routed trim logic is a block 78 um wide (6,672 um2) that stands below it. With o
 
 ## Run times
 
-`.ci/run` on a fresh clone at 2e135a3: `make test` ran for 22.5 minutes on 8 cores and used 139.6
-CPU-minutes (138.6 user, 1.0 system), inside the 30 minutes and 150 CPU-minutes aimed at. The run before
+`.ci/run` on a fresh clone at dc80194: `make test` ran for 21.9 minutes on 8 cores and used 136.5
+CPU-minutes (135.5 user, 1.0 system), inside the 30 minutes and 150 CPU-minutes aimed at (139.6 at
+2e135a3, whose design and benches are the same). The run before
 the macro's configuration was added, at 8d9f2b5, took 22.5 minutes and 134.5 CPU-minutes (153 at b26d137,
-157 at 5298016, 185 at b7fc166). At 139.6 CPU-minutes a machine with 2 cores needs at least 70 minutes,
+157 at 5298016, 185 at b7fc166). At 136.5 CPU-minutes a machine with 2 cores needs at least 69 minutes,
 inside CI's 120; no run was made on 2 cores. The column bench is most of it, 14 runs of about 4 minutes
 each unloaded (typical); each trim run takes about 1.4 minutes, each dac run about 14 s, each offset run
 about 15 s and the model bench about 2 minutes at typical.
